@@ -48,7 +48,7 @@ rcmi  vcmiref vcmi  1k
 
 xbias ibias en vbp vbpc vbnc vbn vbn_ref vdd 0 thrum_bias
 xhold vinp vinn xp xn voutp voutn vcmi p1 p1b p1e p2 p2b vdd 0 thrum_hold
-xcore xno xpo voutp voutn vcmfb vcm vbn_ref vbp vbpc vbnc vbn p1 p1b p2 p2b run vdd 0 thrum_core
+xcore xno xpo voutp voutn vcmfb vcmfb_in vcm vbn_ref vbp vbpc vbnc vbn p1 p1b p2 p2b run vdd 0 thrum_core
 
 * reference decoupling and wire loads as in thrum_th
 xdcm1  vcm  0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -99,14 +99,25 @@ lbap  lbapa              xadcswp.bottom      1g
 vhban xadcswn.top        lbana               1.5
 lban  lbana              xadcswn.bottom      1g
 
+* Starting guesses for the static loop. Without them the first operating
+* point of the combined circuit failed at one corner or another, depending
+* on details as small as a 0 V probe source.
+.nodeset v(voutp)=0.8 v(voutn)=0.8 v(xp)=0.5 v(xn)=0.5 v(vcmfb)=0.7 v(vcmfb_in)=0.7
+
 * ------------------------------------------------------------------
-* Loop probe at the OTA inputs
+* Differential probe at the OTA inputs
 * ------------------------------------------------------------------
 * series voltage and shunt current, both driven differentially
 vtp xpo xp dc 0 ac 0
 vtn xno xn dc 0 ac 0
 itp 0   xp dc 0 ac 0
 itn 0   xn dc 0 ac 0
+
+* ------------------------------------------------------------------
+* Common-mode probe between the CMFB output and the sinks' gate
+* ------------------------------------------------------------------
+vtc vcmfb_in vcmfb dc 0 ac 0
+itc 0        vcmfb dc 0 ac 0
 
 .control
 set num_threads=1
@@ -127,7 +138,7 @@ let static = 0 * vector(13) - 1e3
 save v(xclocked.xdut.xp) v(xclocked.xdut.xn) v(xclocked.xdut.vcmfb) v(clocked_outp) v(clocked_outn)
 save v(xclocked.xdut.xhold.xflipp.top) v(xclocked.xdut.xhold.xflipp.bottom) v(xclocked.xdut.xhold.xflipn.top) v(xclocked.xdut.xhold.xflipn.bottom)
 save v(xclocked.xadcswp.top) v(xclocked.xadcswp.bottom) v(xclocked.xadcswn.top) v(xclocked.xadcswn.bottom)
-save v(xp) v(xn) v(vcmfb) v(voutp) v(voutn) v(xpo) v(xno) i(vtp) i(vtn)
+save v(xp) v(xn) v(vcmfb) v(vcmfb_in) v(voutp) v(voutn) v(xpo) v(xno) i(vtp) i(vtn) i(vtc)
 save v(xhold.xflipp.top) v(xhold.xflipp.bottom) v(xhold.xflipn.top) v(xhold.xflipn.bottom)
 save v(xadcswp.top) v(xadcswp.bottom) v(xadcswn.top) v(xadcswn.bottom)
 
@@ -208,7 +219,7 @@ while index <= 13
 end
 
 * ------------------------------------------------------------------
-* Loop gain, Tian's double injection
+* Loop gains, Tian's double injection
 * ------------------------------------------------------------------
 
 alter @vtp[acmag] = 0.5
@@ -224,50 +235,76 @@ alter @itp[acmag] = 0.5
 alter @itn[acmag] = 0.5
 alter @itn[acphase] = 180
 ac dec 40 1k 10g
+set current_run = $curplot
 let ti = (1 + i(vtp) - i(vtn)) / (i(vtn) - i(vtp))
+
+alter @itp[acmag] = 0
+alter @itn[acmag] = 0
+alter @vtc[acmag] = 1
+ac dec 40 1k 10g
+set cm_voltage_run = $curplot
+let tv = -v(vcmfb) / v(vcmfb_in)
+
+alter @vtc[acmag] = 0
+alter @itc[acmag] = 1
+ac dec 40 1k 10g
+let ti = (1 + i(vtc)) / (-i(vtc))
+let tv = {$cm_voltage_run}.tv
+let cm_loop = (tv * ti - 1) / (tv + ti + 2)
 let tv = {$voltage_run}.tv
+let ti = {$current_run}.ti
 let loop = (tv * ti - 1) / (tv + ti + 2)
-let loop_db = db(loop)
-let loop_phase = 180 / pi * cph(loop)
+alter @itc[acmag] = 0
 
-let gain_db = -1e3
-let start_phase = 1e3
-let gain_db = loop_db[0]
-let start_phase = loop_phase[0]
-if abs(start_phase) > 30 | gain_db < 0
-  echo "error: loop gain of $&gain_db dB at $&start_phase deg at 1 kHz is not negative feedback"
-  quit 1
-end
-
-* first fall through 0 dB, interpolated in log frequency
-let points = 0
-let points = length(loop_db)
-let index = 1
-while index < points
-  if loop_db[index] < 0
-    break
+* ------------------------------------------------------------------
+* Margins at the first fall through 0 dB
+* ------------------------------------------------------------------
+* interpolated in log frequency; the differential loop prints pm_deg and
+* the common-mode loop cm_pm_deg
+foreach gain loop cm_loop
+  if $gain eq loop
+    set prefix = ""
+  else
+    set prefix = "cm_"
   end
-  let index = index + 1
+  let gain_db = db($gain)
+  let gain_phase = 180 / pi * cph($gain)
+  let low_db = -1e3
+  let start_phase = 1e3
+  let low_db = gain_db[0]
+  let start_phase = gain_phase[0]
+  if abs(start_phase) > 30 | low_db < 0
+    echo "error: $gain of $&low_db dB at $&start_phase deg at 1 kHz is not negative feedback"
+    quit 1
+  end
+
+  let points = 0
+  let points = length(gain_db)
+  let index = 1
+  while index < points
+    if gain_db[index] < 0
+      break
+    end
+    let index = index + 1
+  end
+  if index >= points | points < 2
+    echo "error: $gain never crosses unity"
+    quit 1
+  end
+  let margin = -1e3
+  let fraction = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+  let below = ln(real(frequency[index - 1]))
+  let above = ln(real(frequency[index]))
+  let ugf = exp(below + fraction * (above - below)) / 1e6
+  let margin = 180 + gain_phase[index - 1] + fraction * (gain_phase[index] - gain_phase[index - 1])
+  if margin < -360 | margin > 360
+    echo "error: no phase at the unity-gain frequency of $gain"
+    quit 1
+  end
+  echo "{$prefix}pm_deg = $&margin"
+  echo "{$prefix}ugf_mhz = $&ugf"
+  echo "{$prefix}gain_db = $&low_db"
 end
-if index >= points | points < 2
-  echo "error: loop gain never crosses unity"
-  quit 1
-end
-let pm_deg = -1e3
-let fraction = loop_db[index - 1] / (loop_db[index - 1] - loop_db[index])
-let below = ln(real(frequency[index - 1]))
-let above = ln(real(frequency[index]))
-let ugf = exp(below + fraction * (above - below))
-let phase_at_ugf = loop_phase[index - 1] + fraction * (loop_phase[index] - loop_phase[index - 1])
-let pm_deg = 180 + phase_at_ugf
-let ugf_mhz = ugf / 1e6
-if pm_deg < -360 | pm_deg > 360
-  echo "error: no phase at the unity-gain frequency"
-  quit 1
-end
-echo "pm_deg = $&pm_deg"
-echo "ugf_mhz = $&ugf_mhz"
-echo "gain_db = $&gain_db"
 
 * ------------------------------------------------------------------
 * Step check

@@ -87,7 +87,7 @@ rcmi  vcmiref vcmi  1k
 
 xbias ibias en vbp vbpc vbnc vbn vbn_ref vdd 0 thrum_bias
 xhold vinp vinn xp xn voutp voutn vcmi p1 p1b p1e p2 p2b vdd 0 thrum_hold
-xcore xn xp voutp voutn vcmfb vcm vbn_ref vbp vbpc vbnc vbn p1 p1b p2 p2b run vdd 0 thrum_core
+xcore xn xp voutp voutn vcmfb vcmfb vcm vbn_ref vbp vbpc vbnc vbn p1 p1b p2 p2b run vdd 0 thrum_core
 
 * reference decoupling and wire loads as in thrum_th
 xdcm1  vcm  0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

@@ -10,7 +10,7 @@ xbias  ibias en vbp vbpc vbnc vbn vbn_ref vdd vss thrum_bias
 xhold  vinp vinn xp xn voutp voutn vcmi p1 p1b p1e p2 p2b vdd vss thrum_hold
 
 * xp sits under voutp in hold, so it feeds the inverting input of that side
-xcore  xn xp voutp voutn vcmfb vcm vbn_ref vbp vbpc vbnc vbn p1 p1b p2 p2b run vdd vss thrum_core
+xcore  xn xp voutp voutn vcmfb vcmfb vcm vbn_ref vbp vbpc vbnc vbn p1 p1b p2 p2b run vdd vss thrum_core
 
 * ------------------------------------------------------------------
 * Reference decoupling, 2 pF each
