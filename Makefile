@@ -7,13 +7,15 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 CONFIG   := signoff/thrum.toml
 CONFIGS  := $(wildcard signoff/*.toml)
-CORNERS  := tt ss_cold ff_hot
+CORNERS  := tt ss_cold ss_hot ff_hot
+CROSSING := ff_hot_low_vdd,ss_cold_rc_low,tt_rc_high,tt_rc_low
 
 # whole-circuit benches at typical; offset and PSRR without mismatch here
 MAIN     := function settle thd power startup offset budget
 BLOCKS   := switch_ron phase_timing ota_op ota_gain
+WHOLE    := function loop
 
-.PHONY: sim test pytest signoff blocks clean
+.PHONY: sim test pytest signoff blocks crossings clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -49,6 +51,13 @@ blocks:
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; \
 	  done; \
 	done
+
+# ------------------------------------------------------------------
+# Block benches once at the crossings of the specification's ranges
+# ------------------------------------------------------------------
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $(CROSSING) --schematic --out build/crossings/blocks
+	$(SIGNOFF) sim benches/crossings.toml $(WHOLE) --corner $(CROSSING) --out build/crossings/whole
 
 clean:
 	rm -rf build

@@ -11,8 +11,10 @@ Thrum design review
 ===========
 
 The plan was reviewed before design work by reviewers who had no part in it and worked concrete cases by hand.
-A second reading of the plan and the specification added two cases (R-1 and R-2). The table below lists every
-finding, its fix and the test or run that covers it. A finding whose cover is not built yet says so.
+A second reading of the plan and the specification added two cases (R-1 and R-2). A review of the landed circuit,
+which read every netlist and reran the function, THD, settling and offset benches at corners outside the locked
+set, added R-3 to R-9. The table below lists every finding, its fix and the test or run that covers it. A finding
+whose cover is not built yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +39,7 @@ finding, its fix and the test or run that covers it. A finding whose cover is no
      - In hold the OTA inputs and vcmfb reach only capacitors, so a plain .op rails the outputs and the AC loop gain is wrong.
      - serious
      - Each capacitor-only node, and the boost capacitor of each closed switch, gets a 1 GH inductor in series with its stored voltage, taken from a settled transient hold.
-     - The loop and noise benches' own .op check (13 hold nodes within 5 mV), and the small-step cross-check of the phase margin (pm_step_deg).
+     - The loop and noise benches' own .op check (13 hold nodes within 5 mV), and one recorded run of the small-step cross-check of the phase margin (loop bench with step_check=1, design notes section 1.14).
    * - DR-4
      - A low-threshold transmission gate as flip switch has at most 60 mV of overdrive near 0.9 V at ss_cold.
      - minor
@@ -98,3 +100,23 @@ finding, its fix and the test or run that covers it. A finding whose cover is no
      - serious
      - The startup bench runs twice, the second time with vcm 100 mV high while run is low, so the sense capacitors start 100 mV off.
      - The project's row cm_startup_offset at every corner, and the worse count in the cm_startup row.
+   * - R-3
+     - In the function bench at ss_cold the output common mode drops about 44 mV at each hold start and recovers with a time constant near 11 ns, and no bench showed the common-mode loop to be stable.
+     - serious
+     - thrum_core brings the CMFB output (vcmfb) and the sinks' control gate (vcmfb_in) out as two ports, which thrum_th joins. The loop bench breaks the common-mode loop between them with a second Tian probe in the same static hold network.
+     - The project's row cm_phase_margin (at least 60 degrees) at every corner.
+   * - R-7
+     - At ss, 1.62 V and 85 C the schematic gave a THD of 64.1 dB and a settling time of 30.7 ns, worse than at any locked corner.
+     - serious
+     - The corners gain ss_hot. The OTA's sinks, PMOS units and cascodes were widened and its folding and top-source nodes lowered (design notes, section 1.13).
+     - Every row at ss_hot, offset_sigma included.
+   * - R-8
+     - The THD of the whole circuit sits within 0.7 dB of its converged value at reltol 1e-4, near the simulator's accuracy for distortion.
+     - minor
+     - The model is to be compared with a THD figure shown to have converged.
+     - The model's agreement row. The model is not built yet.
+   * - R-9
+     - thrum_bootsw has 129 to 138 ohm at ss_hot against 80 to 90 ohm elsewhere, so the switches in the hold loop are half as strong again there.
+     - minor
+     - None in the switch. The settling at ss_hot counts it.
+     - The settling row at ss_hot.
