@@ -139,7 +139,7 @@ phase margin. Once the common-mode probe was added, that transient stopped on it
 after each attempted mend at another corner (ss_cold, then tt with the passives high), while the clocked run, the
 operating point and the AC analyses passed at every corner. ngspice voids the run on the error, so the rows were
 lost with it. The step transient now runs only when the bench is asked for it (``--at step_check=1``). It was run
-once on commit e64b42b with this change at tt and ff_hot, where the overshoot stayed under 0.1%, which bounds the
+once, with the bench of commit 966de66, at tt and ff_hot, where the overshoot stayed under 0.1%, which bounds the
 phase margin below at 73.8 degrees against 82.7 and 81.3 degrees from the loop gain.
 
 2. Block benches
