@@ -24,9 +24,10 @@ vsn  sign 0 0.8
 
 .control
 set num_threads=1
-save v(voutp) v(voutn) v(hold)
+save v(voutp) v(voutn) v(hold) v(xfix.vcm)
 let worst = 0
 let final = -1
+let vcm_push_mv = -1
 let run = 0
 
 * ------------------------------------------------------------------
@@ -53,6 +54,16 @@ while run < 2
     let tread = thold - 1n
     let final = 1e9
     meas tran final find outcm at=$&tread
+
+    * vcm is shared with the ADC, so its push by the start-up is judged
+    let vcm_error = abs(v(xfix.vcm) - 0.8)
+    let push = -1
+    meas tran push max vcm_error from=250n to=2.66u
+    if push < 0
+      echo "error: no vcm record after en"
+      quit 1
+    end
+    let vcm_push_mv = push * 1000
   end
 
   * run is released on the clock edge at 700 ns, so cycle k is the hold
@@ -106,5 +117,6 @@ while run < 2
 end
 
 echo "cm_cycles = $&worst"
+echo "vcm_push_mv = $&vcm_push_mv"
 .endc
 .end
