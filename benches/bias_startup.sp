@@ -107,7 +107,7 @@ while pass < 2
       let final = 1e9
       meas tran final find wave at=$&tfinal
       if final < low or final > high
-        echo "error: pass $&pass case $&case net $&net final $&final outside $&low to $&high, bias not started"
+        echo "pass $&pass case $&case: net $&net ends at $&final, outside $&low to $&high, so the bias never started"
         let settle = window
       else
         let error = abs(wave - final) / abs(final) * inside + 0.02 * (time lt tstart)
