@@ -9,8 +9,8 @@ Thrum bias start-up: settling time after supply ramps and en toggles
 * ------------------------------------------------------------------
 * Bias and its loads
 * ------------------------------------------------------------------
-* the bias drives the core as while run is low: OTA inputs at vcmi,
-* outputs held at vcm, the CMFB preset on and the phases parked in track;
+* the bias drives the core as it does while run is low (OTA inputs at
+* vcmi, outputs held at vcm, CMFB preset on, phases parked in track), and
 * the wire loads are those of thrum_th
 .param ramp=200n
 .param early=0
@@ -52,9 +52,9 @@ let pass = 0
 * ------------------------------------------------------------------
 * Fast ramp with en after it, then slow ramp with en on the supply
 * ------------------------------------------------------------------
-* each run holds two cases: the start after the ramp and the restart
-* after en is low for 100 ns; a case starts at en or when the supply
-* reaches vdd, whichever is later, and lasts 1 us
+* each pass holds two cases, the start after the ramp and the restart
+* after en is low for 100 ns. A case starts at en or when the supply
+* reaches vdd, whichever is later, and lasts 1 us.
 while pass < 2
   if pass = 1
     alterparam ramp=100u
@@ -110,6 +110,8 @@ while pass < 2
         echo "pass $&pass case $&case: net $&net ends at $&final, outside $&low to $&high, so the bias never started"
         let settle = window
       else
+        * the error is forced above the band before the case starts, so a
+        * net that is already settled crosses it exactly at the start
         let error = abs(wave - final) / abs(final) * inside + 0.02 * (time lt tstart)
         let tlast = -1
         meas tran tlast when error=0.01 cross=last from=$&tearly to=$&tstop
