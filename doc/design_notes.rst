@@ -142,6 +142,33 @@ lost with it. The step transient now runs only when the bench is asked for it (`
 once, with the bench of commit 966de66, at tt and ff_hot, where the overshoot stayed under 0.1%, which bounds the
 phase margin below at 73.8 degrees against 82.7 and 81.3 degrees from the loop gain.
 
+1.15 Reference pushed at start-up
+--------------------------------
+
+While run is low the CMFB preset ties both outputs to vcm. At en the top sources and the tail come up before the
+sinks, whose gate reaches them through the 10 kohm filter, so the excess current of the PMOS side flows through
+the preset switches into vcm and its 1 kohm source. The startup bench prints the largest move of vcm from 0.8 V
+after en (vcm_push_mv): 296.7 mV at tt, 226.6 at ss_cold, 199.1 at ss_hot and 368.0 at ff_hot, against the
+project's limit of 50 mV. Six mends in thrum_bias were tried in scratch copies of the startup bench, and none met
+the limit at every corner:
+
+1. vbp held at vdd until the NMOS side is up moved vcm by -250 mV before the release (the sinks alone pull the
+   outputs down) and by +93 mV after it, at tt.
+2. 10 kohm in series with vbp, matching the filter on vbn, gave 54, 47, 72 and 60 mV (tt, ss_cold, ss_hot,
+   ff_hot), and vbp then took about 350 ns to settle at tt. 4.8 and 7.2 kohm gave 163 and 113 mV at tt.
+3. Bypassing the 10 kohm on vbn during start-up gave 238 to 298 mV, because the start-up kick drives vbp 30 to
+   40 mV past its final value and the top sources run 30 to 40% high for about 50 ns.
+4. Four or six further unit pairs driving the sink reference during start-up, with or without a resistor on vbp,
+   gave 80 to 240 mV.
+5. Both cascode gates held off until a timer and then released gave under 10 mV while held, but at the release
+   the sinks and top sources leave triode and return gate charge, which gives -70 to -100 mV.
+6. vbn_ref from a replica, so that the CMFB's fifth sink takes up the sinks' lag, gave 308 mV with one unit and
+   190 mV with five, where the fifth sink ran out of headroom at the folding node.
+
+The current balance during start-up cannot be held within about 25 uA a side from the bias block alone. The
+return path of the outputs' common-mode current while run is low (the preset in thrum_cmfb) is the place for a
+fix, and the row stays open until then.
+
 2. Block benches
 ================
 

@@ -105,6 +105,16 @@ whose cover is not built yet says so.
      - serious
      - thrum_core brings the CMFB output (vcmfb) and the sinks' control gate (vcmfb_in) out as two ports, which thrum_th joins. The loop bench breaks the common-mode loop between them with a second Tian probe in the same static hold network.
      - The project's row cm_phase_margin (at least 60 degrees) at every corner.
+   * - R-4
+     - thrum_bias starts through a sense inverter and a gated pull-down, and only one 200 ns supply ramp through the whole circuit exercised it, where a slow ramp or en toggled again can turn such a path off before the loop has started.
+     - serious
+     - None in the circuit: a bench of thrum_bias alone, loaded by the core as it is while run is low and by the wire loads of thrum_th, shows that it starts after a 200 ns and a 100 us ramp and after en is toggled.
+     - The project's row bias_startup (every bias output within 1% of final at most 300 ns after en, which leaves one clock cycle before run) at every corner, and the planted fault bias_startup_enable.
+   * - R-5
+     - At en the top sources come up before the sinks, so the outputs push vcm, which the ADC shares, through its 1 kohm source.
+     - minor
+     - Not fixed. Six mends in thrum_bias failed (design notes, section 1.15). The preset in thrum_cmfb is the place for a fix.
+     - The project's row vcm_push (at most 50 mV at every corner), unmet and listed as pending with its best figure.
    * - R-7
      - At ss, 1.62 V and 85 C the schematic gave a THD of 64.1 dB and a settling time of 30.7 ns, worse than at any locked corner.
      - serious
