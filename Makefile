@@ -5,6 +5,7 @@
 
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG   := signoff/thrum.toml
 CONFIGS  := $(wildcard signoff/*.toml)
 CORNERS  := tt ss_cold ff_hot
@@ -13,7 +14,7 @@ CORNERS  := tt ss_cold ff_hot
 MAIN     := function settle thd power startup offset budget
 BLOCKS   := switch_ron phase_timing ota_op ota_gain
 
-.PHONY: sim test pytest signoff blocks clean
+.PHONY: sim test pytest signoff blocks layout plot clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -27,9 +28,18 @@ sim:
 	done
 
 # ------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------
+layout:
+	$(KLAYOUT_PYTHON) layout/thrum_core.py build/gds/thrum_core.gds
+
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/thrum_core.gds doc/thrum_core.png
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

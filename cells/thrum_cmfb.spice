@@ -55,13 +55,4 @@ xpson outn run vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd
 xnsfb vcmfb runb vbn_ref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpsfb vcmfb run vbn_ref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------
-cwfb  vcmfb vss 10f
-cwrtp rtp   vss 3f
-cwrtn rtn   vss 3f
-cwrbp rbp   vss 3f
-cwrbn rbn   vss 3f
-
 .ends

@@ -72,17 +72,4 @@ xtn1 tn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49
 xtn2 tn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xtn3 tn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* ------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------
-cwtail tail vss 20f
-cwfp   fp   vss 15f
-cwfn   fn   vss 15f
-cwtp   tp   vss 10f
-cwtn   tn   vss 10f
-cwop   outp vss 30f
-cwon   outn vss 30f
-cwip   inp  vss 15f
-cwin   inn  vss 15f
-
 .ends

@@ -1,0 +1,516 @@
+# ------------------------------------------------------------------
+# thrum_core.py
+# Layout of the OTA core with its common-mode feedback
+# ------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# ------------------------------------------------------------------
+# Unit devices
+# ------------------------------------------------------------------
+# w is the unit's total width, so a resize is a change to one line
+
+PAIR    = dict(device="pfet_lvt", w=50,  l=0.75, nf=6)
+SOURCE  = dict(device="pfet",     w=48,  l=2,    nf=4)
+PCASC   = dict(device="pfet_lvt", w=200, l=1,    nf=20)
+NCASC   = dict(device="nfet",     w=64,  l=0.8,  nf=8)
+SINK    = dict(device="nfet",     w=24,  l=2.4,  nf=3)
+SWITCHN = dict(device="nfet_lvt", w=1,   l=0.15, nf=1)
+SWITCHP = dict(device="pfet_lvt", w=1,   l=0.35, nf=1)
+PRESETN = dict(device="nfet_lvt", w=2,   l=0.15, nf=1)
+PRESETP = dict(device="pfet_lvt", w=2,   l=0.35, nf=1)
+INVN    = dict(device="nfet",     w=0.5, l=0.15, nf=1)
+INVP    = dict(device="pfet",     w=1,   l=0.15, nf=1)
+CAP     = 6.9
+
+# ------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------
+# One letter a unit, left to right: A and B are the pair's inp and inn
+# units, P and N the two sides, T the tail and D a dummy. Each side's
+# units share one centroid. An odd count a side needs the centre dummy.
+
+PAIR_ROWS   = ["ABBA", "BAAB"]
+SOURCE_ROW  = "TPNTNDPTPNT"
+SINK_ROW    = "PNNPNDPPNPN"
+SINK_FIFTH  = (4, 6)
+DUMMY_FINGERS = 2
+
+# switch columns: n gate, p gate, the two nets, n and p units
+SWITCHES = [
+    ("runb", "run", "outp",  "vcm",     PRESETN, PRESETP),
+    ("p1",   "p1b", "rbp",   "outp",    SWITCHN, SWITCHP),
+    ("p2",   "p2b", "rbp",   "vcm",     SWITCHN, SWITCHP),
+    ("p1",   "p1b", "rtp",   "vcmfb",   SWITCHN, SWITCHP),
+    ("p2",   "p2b", "rtp",   "vbn_ref", SWITCHN, SWITCHP),
+    ("runb", "run", "vcmfb", "vbn_ref", PRESETN, PRESETP),
+    ("p2",   "p2b", "rtn",   "vbn_ref", SWITCHN, SWITCHP),
+    ("p1",   "p1b", "rtn",   "vcmfb",   SWITCHN, SWITCHP),
+    ("p2",   "p2b", "rbn",   "vcm",     SWITCHN, SWITCHP),
+    ("p1",   "p1b", "rbn",   "outn",    SWITCHN, SWITCHP),
+    ("runb", "run", "outn",  "vcm",     PRESETN, PRESETP),
+]
+SWITCH_PITCH = 2.4
+
+# capacitors left to right: top plate, bottom plate
+CAPS = [("rtp", "rbp"), ("vcmfb", "outp"), ("vcmfb", "outn"), ("rtn", "rbn")]
+
+# ------------------------------------------------------------------
+# Layers (sky130A.map)
+# ------------------------------------------------------------------
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20),
+    "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "capm": (89, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# ------------------------------------------------------------------
+# Dimensions, um
+# ------------------------------------------------------------------
+
+GRID      = 0.005
+SD        = 0.46   # source or drain column
+ENDCAP    = 0.13
+BAR_GAP   = 0.25   # diffusion to gate bar
+BAR       = 0.35
+STRIP     = 0.32   # first-metal column
+TRACK     = 0.5    # second-metal track
+PITCH     = 0.8
+UNIT_GAP  = 0.8
+RISER     = 0.6    # third-metal riser
+RAIL      = 2.0
+RING      = 0.6
+IMPLANT   = 0.13
+WELL      = 0.4
+CAP_GAP   = 2.4
+REACH     = 15.0   # farthest track a column looks for
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def finger(spec):
+    return snap(spec["w"] / spec["nf"])
+
+
+def unit_width(spec):
+    return spec["nf"] * (spec["l"] + SD) + SD
+
+
+def end(spec):
+    """An end dummy: the unit's finger, fewer of them."""
+    return dict(spec, w=spec["w"] / spec["nf"] * DUMMY_FINGERS, nf=DUMMY_FINGERS)
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.tracks = []
+        self.rails = set()
+        self.cuts_on_tracks = []
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABELS[layer])).insert(db.DText(text, snap(x), snap(y)))
+
+    def cuts(self, layer, x1, y1, x2, y2, size, space, margin=0.0):
+        """Square cuts centred in the box less its margin."""
+        x1, y1, x2, y2 = x1 + margin, y1 + margin, x2 - margin, y2 - margin
+        columns = max(1, int((x2 - x1 - size) / (size + space) + 1e-6) + 1)
+        rows = max(1, int((y2 - y1 - size) / (size + space) + 1e-6) + 1)
+        left = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+        bottom = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * (size + space), bottom + row * (size + space)
+                self.box(layer, x, y, x + size, y + size)
+
+    # ------------------------------------------------------------------
+    # Tracks, rails and risers
+    # ------------------------------------------------------------------
+
+    def channel(self, nets, top, x1, x2):
+        """Second-metal tracks from top down; returns the y below the last one. The tracks before a
+        "|" serve the row above the channel and those after it the row below; without one, both."""
+        split = nets.index("|") if "|" in nets else None
+        y = top - 0.3 - TRACK / 2
+        for index, net in enumerate(name for name in nets if name != "|"):
+            serves = {-1, 1} if split is None else ({1} if index < split else {-1})
+            self.box("m2", x1, y - TRACK / 2, x2, y + TRACK / 2)
+            self.tracks.append((net, y, x1, x2, serves))
+            y -= PITCH
+        return y + PITCH - TRACK / 2 - 0.3
+
+    def rail(self, net, y1, y2, x1, x2, kind):
+        """A supply rail: a tap stripe under first and second metal."""
+        self.tap(x1, y1, x2, y2, kind)
+        self.box("m2", x1, y1, x2, y2)
+        self.cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.1)
+        self.tracks.append((net, (y1 + y2) / 2, x1, x2, {-1, 1}))
+        self.rails.add((y1 + y2) / 2)
+
+    def tap(self, x1, y1, x2, y2, kind, contacts=None, metal=True):
+        """A tap stripe with its contacts up to first metal; an n tap belongs in a well."""
+        self.box("tap", x1, y1, x2, y2)
+        self.box("nsdm" if kind == "n" else "psdm", x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+        self.box("li", x1, y1, x2, y2)
+        cx1, cy1, cx2, cy2 = contacts or (x1, y1, x2, y2)
+        self.cuts("licon", cx1, cy1, cx2, cy2, 0.17, 0.17, 0.12)
+        if metal:
+            self.box("m1", x1, y1, x2, y2)
+            self.cuts("mcon", cx1, cy1, cx2, cy2, 0.17, 0.19, 0.1)
+
+    def side(self, x, y1, y2, kind, inner):
+        """A vertical side of a guard ring between two rails, contacted over its inner part."""
+        self.tap(x - RING / 2, y1, x + RING / 2, y2, kind, (x - RING / 2, inner[0], x + RING / 2, inner[1]))
+
+    def well_tap(self, y, x1, x2, kind):
+        """A tap stripe in local interconnect alone, under a channel, so that its columns pass over it."""
+        self.tap(x1, y - RING / 2, x2, y + RING / 2, kind, metal=False)
+
+    def riser(self, net, x, y1, y2):
+        """A third-metal riser with a cut to every track of its net that it crosses."""
+        y1, y2 = sorted((y1, y2))
+        self.box("m3", x - RISER / 2, y1, x + RISER / 2, y2)
+        for name, y, left, right, _ in self.tracks:
+            if name == net and y1 <= y <= y2 and left + 0.3 <= x <= right - 0.3:
+                self.via2(x, y)
+
+    def strap(self, net, x1, x2, y1, y2):
+        """A wide third-metal supply strap with arrays of cuts onto the rails of its net."""
+        self.box("m3", x1, y1, x2, y2)
+        for name, y, left, right, _ in self.tracks:
+            if name == net and y1 <= y <= y2 and left <= x1 and x2 <= right:
+                self.cuts("via2", x1, y - RAIL / 2, x2, y + RAIL / 2, 0.2, 0.2, 0.1)
+
+    def via1(self, x, y):
+        self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+    def via2(self, x, y):
+        self.box("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box("m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def nearest(self, net, x, y, side, reach=REACH):
+        """The nearest track of net that passes x and serves a row at y from above (side 1) or below
+        (side -1), within reach."""
+        found = [level for name, level, left, right, serves in self.tracks
+                 if name == net and left <= x <= right and 0 < (level - y) * side < reach and -side in serves]
+        return min(found, key=lambda level: abs(level - y)) if found else None
+
+    def strip(self, x, y1, y2, target):
+        """A first-metal column over y1..y2 that runs on to the track at target, with a cut onto it."""
+        self.box("m1", x - STRIP / 2, min(y1, target - TRACK / 2), x + STRIP / 2, max(y2, target + TRACK / 2))
+        # an n and a p column of one switch overlap on their common track and share its cut
+        if target not in self.rails and not any(level == target and abs(x - left) < 0.5
+                                                for left, level in self.cuts_on_tracks):
+            self.via1(x, target)
+            self.cuts_on_tracks.append((x, target))
+
+    # ------------------------------------------------------------------
+    # Transistor unit
+    # ------------------------------------------------------------------
+
+    def mos(self, spec, x, edge, flip, gate, nets, dummy=False):
+        """A finger array from x, its gate bar beyond the diffusion edge at y = edge (below it if flip).
+
+        nets names the source and drain columns left to right. Each column runs in first metal to
+        the nearest track of its net, away from the bar where there is one. The gate is contacted
+        over the columns that leave away from the bar, and runs to its track on the bar side; a
+        dummy's gate is tied to its first column in local interconnect.
+        """
+        fingers = len(nets) - 1
+        length, pitch = spec["l"], spec["l"] + SD
+        width = fingers * pitch + SD
+        side = -1 if flip else 1
+        far = edge - side * finger(spec)
+        bottom, top = min(edge, far), max(edge, far)
+        middle = (bottom + top) / 2
+        bar = edge + side * (BAR_GAP + BAR / 2)
+        columns = [x + SD / 2 + index * pitch for index in range(fingers + 1)]
+        lefts = [x + SD + index * pitch for index in range(fingers)]
+
+        self.box("diff", x, bottom, x + width, top)
+        self.box("psdm" if spec["device"].startswith("p") else "nsdm",
+                 x - IMPLANT, bottom - IMPLANT, x + width + IMPLANT, top + IMPLANT)
+        for left in lefts:
+            self.box("poly", left, far - side * ENDCAP, left + length, bar)
+
+        # source and drain columns
+        count = max(1, int((top - bottom - 0.2 - 0.17) / 0.34 + 1e-6) + 1)
+        span = 0.17 + (count - 1) * 0.34
+        li_low, li_high = middle - span / 2 - 0.08, middle + span / 2 + 0.08
+        free = []
+        for column, net in zip(columns, nets):
+            self.cuts("licon", column - 0.085, middle - span / 2, column + 0.085, middle + span / 2, 0.17, 0.17)
+            self.box("li", column - 0.085, li_low, column + 0.085, li_high)
+            self.cuts("mcon", column - 0.085, li_low, column + 0.085, li_high, 0.17, 0.19, 0.02)
+            target = self.nearest(net, column, middle, -side)
+            if target is None:
+                target = self.nearest(net, column, middle, side)
+            else:
+                free.append(column)
+            if target is None:
+                raise ValueError(f"no track of {net} near the column at x = {column:.3f}")
+            self.strip(column, li_low - 0.04, li_high + 0.04, target)
+
+        # gate bar, contacted over the free columns
+        contacts = columns[:1] if dummy else free
+        if not contacts:
+            raise ValueError(f"no column is free for the gate contact of the unit at x = {x:.3f}")
+        self.box("poly", min(lefts[0], contacts[0] - 0.165), bar - BAR / 2,
+                 max(lefts[-1] + length, contacts[-1] + 0.165), bar + BAR / 2)
+        self.box("npc", contacts[0] - 0.185, bar - 0.185, contacts[-1] + 0.185, bar + 0.185)
+        for column in contacts:
+            self.box("licon", column - 0.085, bar - 0.085, column + 0.085, bar + 0.085)
+            self.box("li", column - 0.165, bar - 0.165, column + 0.165, bar + 0.165)
+            if dummy:
+                self.box("li", column - 0.085, edge - side * 0.2, column + 0.085, bar)
+            else:
+                self.box("mcon", column - 0.085, bar - 0.085, column + 0.085, bar + 0.085)
+                target = self.nearest(gate, column, bar, side)
+                if target is None:
+                    raise ValueError(f"no track of {gate} near the gate at x = {column:.3f}")
+                self.strip(column, bar - 0.145, bar + 0.145, target)
+        return width
+
+    def row(self, units, edge, flip, gap=UNIT_GAP, start=None):
+        """Units as (spec, gate, source, drain, dummy) side by side, centred on x = 0 unless start is
+        given, under one implant and threshold layer. Returns each unit's x extent."""
+        widths = [unit_width(spec) for spec, *_ in units]
+        x = snap(-(sum(widths) + gap * (len(units) - 1)) / 2) if start is None else start
+        placed = []
+        for (spec, gate, source, drain, dummy), width in zip(units, widths):
+            nets = [source if index % 2 == 0 else drain for index in range(spec["nf"] + 1)]
+            self.mos(spec, x, edge, flip, gate, nets, dummy)
+            placed.append((x, x + width))
+            x = snap(x + width + gap)
+        spec = units[0][0]
+        if spec["device"].endswith("lvt"):
+            far = edge - (-1 if flip else 1) * max(finger(unit[0]) for unit in units)
+            self.box("lvtn", placed[0][0] - 0.3, min(edge, far) - 0.3, placed[-1][1] + 0.3, max(edge, far) + 0.3)
+        return placed
+
+    # ------------------------------------------------------------------
+    # MIM capacitor
+    # ------------------------------------------------------------------
+
+    def mim(self, x, y, top_net, bottom_net):
+        """A cap_mim_m3_1 unit from x, y; its plates rise to their tracks above, the bottom in
+        third metal on the left and the top in fourth metal on the right."""
+        self.box("capm", x, y, x + CAP, y + CAP)
+        self.box("m3", x - 0.3, y - 0.3, x + CAP + 0.3, y + CAP + 0.3)
+        self.cuts("via3", x, y, x + CAP, y + CAP, 0.2, 0.6, 0.3)
+        self.box("m4", x, y, x + CAP, y + CAP)
+        left, right = x + 1.0, x + CAP - 1.0
+        low = self.nearest(bottom_net, left, y + CAP, 1, 3 * REACH)
+        self.box("m3", left - 0.5, y + CAP, left + 0.5, low + 0.3)
+        self.via2(left, low)
+        high = self.nearest(top_net, right, y + CAP, 1, 3 * REACH)
+        self.box("m4", right - 0.5, y + CAP - 1, right + 0.5, high + 0.3)
+        self.box("via3", right - 0.1, high - 0.1, right + 0.1, high + 0.1)
+        self.box("m3", right - 0.7, high - 0.2, right + 0.2, high + 0.2)
+        self.via2(right - 0.45, high)
+
+
+# ------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------
+
+def source_units():
+    drain = {"T": "tail", "P": "tp", "N": "tn"}
+    units = [(end(SOURCE), "vdd", "vdd", "vdd", True)]
+    for letter in SOURCE_ROW:
+        units.append((SOURCE, "vdd", "vdd", "vdd", True) if letter == "D" else (SOURCE, "vbp", "vdd", drain[letter], False))
+    return units + [(end(SOURCE), "vdd", "vdd", "vdd", True)]
+
+
+def pair_units(pattern):
+    nets = {"A": ("inp", "fn"), "B": ("inn", "fp")}
+    return [(end(PAIR), "tail", "tail", "tail", True)] + \
+        [(PAIR, nets[letter][0], "tail", nets[letter][1], False) for letter in pattern] + \
+        [(end(PAIR), "tail", "tail", "tail", True)]
+
+
+def sink_units():
+    units = [(end(SINK), "vss", "vss", "vss", True)]
+    for index, letter in enumerate(SINK_ROW):
+        if letter == "D":
+            units.append((SINK, "vss", "vss", "vss", True))
+        else:
+            gate = "vcmfb_in" if index in SINK_FIFTH else "vbn"
+            units.append((SINK, gate, "vss", "fp" if letter == "P" else "fn", False))
+    return units + [(end(SINK), "vss", "vss", "vss", True)]
+
+
+def cascode_units(spec, gate, sources):
+    return [(end(spec), sources[0], sources[0], sources[0], True), (spec, gate, sources[0], "outp", False),
+            (spec, gate, sources[1], "outn", False), (end(spec), sources[1], sources[1], sources[1], True)]
+
+
+def width_of(units):
+    return sum(unit_width(spec) for spec, *_ in units) + UNIT_GAP * (len(units) - 1)
+
+
+def build():
+    drawing = Drawing("thrum_core")
+    half = snap(max(width_of(source_units()), width_of(sink_units())) / 2 + 1.0)
+    ring = half + 1.2
+    outer = ring + 3.2
+    gap = BAR_GAP + BAR + 0.35
+    pcasc_half = width_of(cascode_units(PCASC, "vbpc", ("tp", "tn"))) / 2
+    step = CAP + 0.6 + CAP_GAP
+    caps_half = (len(CAPS) * step - CAP_GAP) / 2
+    switch_half = snap(max(len(SWITCHES) * SWITCH_PITCH / 2 + 4.0, caps_half + 3.0))
+
+    # ------------------------------------------------------------------
+    # PMOS half, top down
+    # ------------------------------------------------------------------
+    # a flipped row's edge is the bottom of its diffusion, an upright row's the top
+
+    well_taps = {"n": [], "p": []}
+
+    vdd_rail = (-RAIL, 0.0)
+    drawing.rail("vdd", *vdd_rail, -outer, outer, "n")
+    source_edge = vdd_rail[0] - 0.8 - finger(SOURCE)
+    y = drawing.channel(["vbp", "tail", "tp", "tn", "|", "tp", "tn"], source_edge - gap, -half, half)
+    well_taps["n"].append((source_edge - gap + y) / 2)
+    pcasc_edge = y - 0.8 - finger(PCASC)
+    y = drawing.channel(["vbpc", "outp", "outn", "|", "fn", "fp", "inp", "inn"], pcasc_edge - gap, -half, half)
+    well_taps["n"].append((pcasc_edge - gap + y) / 2)
+    pair_edges = [y - gap]
+    y = drawing.channel(["tail", "|", "fn", "fp", "inp", "inn"], pair_edges[0] - finger(PAIR) - 0.8, -half, half)
+    well_taps["n"].append((pair_edges[0] - finger(PAIR) - 0.8 + y) / 2)
+    pair_edges.append(y - gap)
+    y = drawing.channel(["tail", "|"], pair_edges[1] - finger(PAIR) - 0.8, -half, half)
+    ring_n = (y - 0.6 - RING, y - 0.6)
+    drawing.rail("vdd", *ring_n, -ring - RING / 2, ring + RING / 2, "n")
+
+    # ------------------------------------------------------------------
+    # NMOS half
+    # ------------------------------------------------------------------
+
+    ring_p = (ring_n[0] - 2.0 - RING, ring_n[0] - 2.0)
+    drawing.rail("vss", *ring_p, -ring - RING / 2, ring + RING / 2, "p")
+    ncasc_edge = drawing.channel(["|", "outp", "outn", "vbnc"], ring_p[0] - 0.6, -half, half) - gap
+    y = drawing.channel(["fp", "fn", "|", "fp", "fn", "vcmfb_in", "vbn"], ncasc_edge - finger(NCASC) - 0.8, -half, half)
+    well_taps["p"].append((ncasc_edge - finger(NCASC) - 0.8 + y) / 2)
+    sink_edge = y - gap
+    vss_rail = (sink_edge - finger(SINK) - 0.8 - RAIL, sink_edge - finger(SINK) - 0.8)
+    drawing.rail("vss", *vss_rail, -outer, outer, "p")
+
+    # ------------------------------------------------------------------
+    # CMFB: switches, then capacitors
+    # ------------------------------------------------------------------
+
+    switchn_edge = drawing.channel(["|", "run", "runb", "p2", "p1"], vss_rail[0], -switch_half, switch_half) - gap
+    y = drawing.channel(["rbp", "rtp", "outp", "vcm", "vcmfb", "vbn_ref", "outn", "rtn", "rbn", "runb"],
+                        switchn_edge - finger(PRESETN) - 0.8, -half, half)
+    switch_mid = y
+    switchp_edge = y - 0.8 - finger(PRESETP)
+    y = drawing.channel(["p1b", "p2b", "run", "|"], switchp_edge - gap, -switch_half, switch_half)
+    cmfb_vdd = (y - 0.6 - RAIL, y - 0.6)
+    drawing.rail("vdd", *cmfb_vdd, -outer, outer, "n")
+    cap_top = cmfb_vdd[0] - 2.5
+
+    # ------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------
+
+    drawing.row(source_units(), source_edge, True)
+    drawing.row(cascode_units(PCASC, "vbpc", ("tp", "tn")), pcasc_edge, True)
+    for pattern, edge in zip(PAIR_ROWS, pair_edges):
+        drawing.row(pair_units(pattern), edge, False)
+    drawing.row(cascode_units(NCASC, "vbnc", ("fp", "fn")), ncasc_edge, False)
+    drawing.row(sink_units(), sink_edge, False)
+
+    start = -len(SWITCHES) * SWITCH_PITCH / 2
+    for index, (ngate, pgate, first, second, nspec, pspec) in enumerate(SWITCHES):
+        x = snap(start + index * SWITCH_PITCH)
+        drawing.row([(nspec, ngate, first, second, False)], switchn_edge, False, start=x)
+        drawing.row([(pspec, pgate, first, second, False)], switchp_edge, True, start=x)
+    x = snap(start + len(SWITCHES) * SWITCH_PITCH + 0.8)
+    drawing.row([(INVN, "run", "vss", "runb", False)], switchn_edge, False, start=x)
+    drawing.row([(INVP, "run", "vdd", "runb", False)], switchp_edge, True, start=x)
+
+    for index, (top_net, bottom_net) in enumerate(CAPS):
+        drawing.mim(snap(-caps_half + 0.3 + index * step), snap(cap_top - CAP), top_net, bottom_net)
+
+    # ------------------------------------------------------------------
+    # Wells and ring sides
+    # ------------------------------------------------------------------
+
+    drawing.box("nwell", -outer - WELL, ring_n[0] - WELL, outer + WELL, WELL)
+    drawing.box("nwell", -outer - WELL, cmfb_vdd[0] - WELL, outer + WELL, switchp_edge + finger(PRESETP) + WELL)
+    for x in (-ring, ring):
+        drawing.side(x, ring_n[0], vdd_rail[1], "n", (ring_n[1] + 0.4, vdd_rail[0] - 0.4))
+        drawing.side(x, vss_rail[0], ring_p[1], "p", (vss_rail[1] + 0.4, ring_p[0] - 0.4))
+    for y in well_taps["n"]:
+        drawing.well_tap(y, -ring, ring, "n")
+    for y in well_taps["p"]:
+        drawing.well_tap(y, -ring, ring, "p")
+
+    # ------------------------------------------------------------------
+    # Risers
+    # ------------------------------------------------------------------
+    # each net of a side keeps to that side; the tail and supplies take both
+
+    pcasc_bottom = pcasc_edge - gap
+    tail_x = snap(pcasc_half + 1.5)
+    for sign in (-1, 1):
+        drawing.riser("tail", sign * tail_x, source_edge, ring_n[1])
+    x = {"out": tail_x + 2.0, "f": tail_x + 4.0, "in": tail_x + 6.0}
+    drawing.riser("outp", -x["out"], pcasc_bottom, switch_mid)
+    drawing.riser("outn", x["out"], pcasc_bottom, switch_mid)
+    drawing.riser("fp", -x["f"], pcasc_bottom, vss_rail[1])
+    drawing.riser("fn", x["f"], pcasc_bottom, vss_rail[1])
+    drawing.riser("inp", -x["in"], pcasc_bottom, pair_edges[1])
+    drawing.riser("inn", x["in"], pcasc_bottom, pair_edges[1])
+    for offset in (half - 1.0, tail_x + 8.0):
+        drawing.riser("tp", -offset, source_edge, pcasc_edge + finger(PCASC))
+        drawing.riser("tn", offset, source_edge, pcasc_edge + finger(PCASC))
+    drawing.riser("run", switch_half - 1.0, vss_rail[0], cmfb_vdd[1])
+    drawing.riser("runb", switch_half - 2.0, vss_rail[0], cmfb_vdd[1])
+    drawing.strap("vdd", -outer, -outer + RAIL, cmfb_vdd[0], vdd_rail[1])
+    drawing.strap("vdd", outer - RAIL, outer, cmfb_vdd[0], vdd_rail[1])
+
+    # ------------------------------------------------------------------
+    # Port labels
+    # ------------------------------------------------------------------
+
+    labelled = set()
+    for name, y, left, right, _ in drawing.tracks:
+        if name in ("vbp", "vbpc", "vbnc", "vbn", "vcmfb_in", "vcm", "vbn_ref", "vcmfb", "p1", "p1b", "p2", "p2b", "run"):
+            if name not in labelled:
+                drawing.label("m2", name, left + 0.4, y)
+                labelled.add(name)
+    for name, sign, key in (("inp", -1, "in"), ("inn", 1, "in"), ("outp", -1, "out"), ("outn", 1, "out")):
+        drawing.label("m3", name, sign * x[key], pcasc_bottom - 0.2)
+    drawing.label("m1", "vdd", -outer + 3.0, -RAIL / 2)
+    drawing.label("m1", "vss", -outer + 3.0, (vss_rail[0] + vss_rail[1]) / 2)
+    return drawing
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/thrum_core.gds")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing = build()
+    drawing.layout.write(str(out))
+    box = drawing.cell.dbbox()
+    print(f"wrote {out}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()
