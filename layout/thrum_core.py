@@ -55,6 +55,8 @@ SWITCHES = [
 ]
 SWITCH_PITCH = 2.4
 
+PORTS_ON_TRACKS = ["vbp", "vbpc", "vbnc", "vbn", "vcmfb_in", "vcm", "vbn_ref", "vcmfb", "p1", "p1b", "p2", "p2b", "run"]
+
 # capacitors left to right: top plate, bottom plate
 CAPS = [("rtp", "rbp"), ("vcmfb", "outp"), ("vcmfb", "outn"), ("rtn", "rbn")]
 
@@ -109,14 +111,20 @@ def end(spec):
     return dict(spec, w=spec["w"] / spec["nf"] * DUMMY_FINGERS, nf=DUMMY_FINGERS)
 
 
+class Track:
+    """A second-metal track, drawn once over the span that its cuts use."""
+
+    def __init__(self, net, y, left, right, serves, rail=False):
+        self.net, self.y, self.left, self.right, self.serves, self.rail = net, y, left, right, serves, rail
+        self.used = []
+
+
 class Drawing:
     def __init__(self, name):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell(name)
         self.tracks = []
-        self.rails = set()
-        self.cuts_on_tracks = []
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -149,8 +157,7 @@ class Drawing:
         y = top - 0.3 - TRACK / 2
         for index, net in enumerate(name for name in nets if name != "|"):
             serves = {-1, 1} if split is None else ({1} if index < split else {-1})
-            self.box("m2", x1, y - TRACK / 2, x2, y + TRACK / 2)
-            self.tracks.append((net, y, x1, x2, serves))
+            self.tracks.append(Track(net, y, x1, x2, serves))
             y -= PITCH
         return y + PITCH - TRACK / 2 - 0.3
 
@@ -159,8 +166,7 @@ class Drawing:
         self.tap(x1, y1, x2, y2, kind)
         self.box("m2", x1, y1, x2, y2)
         self.cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.1)
-        self.tracks.append((net, (y1 + y2) / 2, x1, x2, {-1, 1}))
-        self.rails.add((y1 + y2) / 2)
+        self.tracks.append(Track(net, (y1 + y2) / 2, x1, x2, {-1, 1}, rail=True))
 
     def tap(self, x1, y1, x2, y2, kind, contacts=None, metal=True):
         """A tap stripe with its contacts up to first metal; an n tap belongs in a well."""
@@ -185,16 +191,17 @@ class Drawing:
         """A third-metal riser with a cut to every track of its net that it crosses."""
         y1, y2 = sorted((y1, y2))
         self.box("m3", x - RISER / 2, y1, x + RISER / 2, y2)
-        for name, y, left, right, _ in self.tracks:
-            if name == net and y1 <= y <= y2 and left + 0.3 <= x <= right - 0.3:
-                self.via2(x, y)
+        for track in self.tracks:
+            if track.net == net and y1 <= track.y <= y2 and track.left + 0.3 <= x <= track.right - 0.3:
+                self.via2(x, track.y)
+                track.used.append(x)
 
     def strap(self, net, x1, x2, y1, y2):
         """A wide third-metal supply strap with arrays of cuts onto the rails of its net."""
         self.box("m3", x1, y1, x2, y2)
-        for name, y, left, right, _ in self.tracks:
-            if name == net and y1 <= y <= y2 and left <= x1 and x2 <= right:
-                self.cuts("via2", x1, y - RAIL / 2, x2, y + RAIL / 2, 0.2, 0.2, 0.1)
+        for track in self.tracks:
+            if track.rail and track.net == net and y1 <= track.y <= y2 and track.left <= x1 and x2 <= track.right:
+                self.cuts("via2", x1, track.y - RAIL / 2, x2, track.y + RAIL / 2, 0.2, 0.2, 0.1)
 
     def via1(self, x, y):
         self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -206,18 +213,23 @@ class Drawing:
     def nearest(self, net, x, y, side, reach=REACH):
         """The nearest track of net that passes x and serves a row at y from above (side 1) or below
         (side -1), within reach."""
-        found = [level for name, level, left, right, serves in self.tracks
-                 if name == net and left <= x <= right and 0 < (level - y) * side < reach and -side in serves]
-        return min(found, key=lambda level: abs(level - y)) if found else None
+        found = [track for track in self.tracks if track.net == net and track.left <= x <= track.right
+                 and 0 < (track.y - y) * side < reach and -side in track.serves]
+        return min(found, key=lambda track: abs(track.y - y)) if found else None
 
-    def strip(self, x, y1, y2, target):
-        """A first-metal column over y1..y2 that runs on to the track at target, with a cut onto it."""
-        self.box("m1", x - STRIP / 2, min(y1, target - TRACK / 2), x + STRIP / 2, max(y2, target + TRACK / 2))
+    def strip(self, x, y1, y2, track):
+        """A first-metal column over y1..y2 that runs on to the track, with a cut onto it."""
+        self.box("m1", x - STRIP / 2, min(y1, track.y - TRACK / 2), x + STRIP / 2, max(y2, track.y + TRACK / 2))
         # an n and a p column of one switch overlap on their common track and share its cut
-        if target not in self.rails and not any(level == target and abs(x - left) < 0.5
-                                                for left, level in self.cuts_on_tracks):
-            self.via1(x, target)
-            self.cuts_on_tracks.append((x, target))
+        if not track.rail and not any(abs(x - used) < 0.5 for used in track.used):
+            self.via1(x, track.y)
+            track.used.append(x)
+
+    def finish(self):
+        """Second metal of every track over the span of its cuts."""
+        for track in self.tracks:
+            if track.used and not track.rail:
+                self.box("m2", min(track.used) - 0.45, track.y - TRACK / 2, max(track.used) + 0.45, track.y + TRACK / 2)
 
     # ------------------------------------------------------------------
     # Transistor unit
@@ -316,13 +328,15 @@ class Drawing:
         self.box("m4", x, y, x + CAP, y + CAP)
         left, right = x + 1.0, x + CAP - 1.0
         low = self.nearest(bottom_net, left, y + CAP, 1, 3 * REACH)
-        self.box("m3", left - 0.5, y + CAP, left + 0.5, low + 0.3)
-        self.via2(left, low)
+        self.box("m3", left - 0.5, y + CAP, left + 0.5, low.y + 0.3)
+        self.via2(left, low.y)
+        low.used.append(left)
         high = self.nearest(top_net, right, y + CAP, 1, 3 * REACH)
-        self.box("m4", right - 0.5, y + CAP - 1, right + 0.5, high + 0.3)
-        self.box("via3", right - 0.1, high - 0.1, right + 0.1, high + 0.1)
-        self.box("m3", right - 0.7, high - 0.2, right + 0.2, high + 0.2)
-        self.via2(right - 0.45, high)
+        self.box("m4", right - 0.5, y + CAP - 1, right + 0.5, high.y + 0.3)
+        self.box("via3", right - 0.1, high.y - 0.1, right + 0.1, high.y + 0.1)
+        self.box("m3", right - 0.7, high.y - 0.2, right + 0.2, high.y + 0.2)
+        self.via2(right - 0.45, high.y)
+        high.used.append(right - 0.45)
 
 
 # ------------------------------------------------------------------
@@ -490,12 +504,12 @@ def build():
     # Port labels
     # ------------------------------------------------------------------
 
+    drawing.finish()
     labelled = set()
-    for name, y, left, right, _ in drawing.tracks:
-        if name in ("vbp", "vbpc", "vbnc", "vbn", "vcmfb_in", "vcm", "vbn_ref", "vcmfb", "p1", "p1b", "p2", "p2b", "run"):
-            if name not in labelled:
-                drawing.label("m2", name, left + 0.4, y)
-                labelled.add(name)
+    for track in drawing.tracks:
+        if track.net in PORTS_ON_TRACKS and track.used and track.net not in labelled:
+            drawing.label("m2", track.net, min(track.used) - 0.3, track.y)
+            labelled.add(track.net)
     for name, sign, key in (("inp", -1, "in"), ("inn", 1, "in"), ("outp", -1, "out"), ("outn", 1, "out")):
         drawing.label("m3", name, sign * x[key], pcasc_bottom - 0.2)
     drawing.label("m1", "vdd", -outer + 3.0, -RAIL / 2)
