@@ -39,19 +39,20 @@ SINK_ROW    = "PNNPNDPPNPN"
 SINK_FIFTH  = (4, 6)
 DUMMY_FINGERS = 2
 
-# switch columns: n gate, p gate, the two nets, n and p units
+# switch columns: n gate, p gate, the nets left to right, n and p units;
+# the right half mirrors the left
 SWITCHES = [
-    ("runb", "run", "outp",  "vcm",     PRESETN, PRESETP),
-    ("p1",   "p1b", "rbp",   "outp",    SWITCHN, SWITCHP),
-    ("p2",   "p2b", "rbp",   "vcm",     SWITCHN, SWITCHP),
-    ("p1",   "p1b", "rtp",   "vcmfb",   SWITCHN, SWITCHP),
-    ("p2",   "p2b", "rtp",   "vbn_ref", SWITCHN, SWITCHP),
-    ("runb", "run", "vcmfb", "vbn_ref", PRESETN, PRESETP),
-    ("p2",   "p2b", "rtn",   "vbn_ref", SWITCHN, SWITCHP),
-    ("p1",   "p1b", "rtn",   "vcmfb",   SWITCHN, SWITCHP),
-    ("p2",   "p2b", "rbn",   "vcm",     SWITCHN, SWITCHP),
-    ("p1",   "p1b", "rbn",   "outn",    SWITCHN, SWITCHP),
-    ("runb", "run", "outn",  "vcm",     PRESETN, PRESETP),
+    ("runb", "run", "outp",    "vcm",     PRESETN, PRESETP),
+    ("p1",   "p1b", "rbp",     "outp",    SWITCHN, SWITCHP),
+    ("p2",   "p2b", "rbp",     "vcm",     SWITCHN, SWITCHP),
+    ("p1",   "p1b", "rtp",     "vcmfb",   SWITCHN, SWITCHP),
+    ("p2",   "p2b", "rtp",     "vbn_ref", SWITCHN, SWITCHP),
+    ("runb", "run", "vcmfb",   "vbn_ref", PRESETN, PRESETP),
+    ("p2",   "p2b", "vbn_ref", "rtn",     SWITCHN, SWITCHP),
+    ("p1",   "p1b", "vcmfb",   "rtn",     SWITCHN, SWITCHP),
+    ("p2",   "p2b", "vcm",     "rbn",     SWITCHN, SWITCHP),
+    ("p1",   "p1b", "outn",    "rbn",     SWITCHN, SWITCHP),
+    ("runb", "run", "vcm",     "outn",    PRESETN, PRESETP),
 ]
 SWITCH_PITCH = 2.4
 
@@ -92,6 +93,7 @@ IMPLANT   = 0.13
 WELL      = 0.4
 CAP_GAP   = 2.4
 REACH     = 15.0   # farthest track a column looks for
+SPLIT_GAP = 0.4
 
 
 def snap(value):
@@ -151,13 +153,28 @@ class Drawing:
     # ------------------------------------------------------------------
 
     def channel(self, nets, top, x1, x2):
-        """Second-metal tracks from top down; returns the y below the last one. The tracks before a
-        "|" serve the row above the channel and those after it the row below; without one, both."""
+        """Second-metal tracks from top down; returns the y below the last one.
+
+        The tracks before a "|" serve the row above the channel and those after it the row below;
+        without a "|", or with a leading "=", a track serves both. An empty name leaves a space. A
+        pair of nets shares one track, the first on the left half and the second on the right.
+        """
         split = nets.index("|") if "|" in nets else None
         y = top - 0.3 - TRACK / 2
-        for index, net in enumerate(name for name in nets if name != "|"):
+        for index, net in enumerate(nets):
+            if net == "|":
+                continue
+            if net == "":
+                y -= SPLIT_GAP
+                continue
             serves = {-1, 1} if split is None else ({1} if index < split else {-1})
-            self.tracks.append(Track(net, y, x1, x2, serves))
+            if isinstance(net, str) and net.startswith("="):
+                net, serves = net[1:], {-1, 1}
+            if isinstance(net, tuple):
+                self.tracks.append(Track(net[0], y, x1, -SPLIT_GAP, serves))
+                self.tracks.append(Track(net[1], y, SPLIT_GAP, x2, serves))
+            else:
+                self.tracks.append(Track(net, y, x1, x2, serves))
             y -= PITCH
         return y + PITCH - TRACK / 2 - 0.3
 
@@ -299,14 +316,18 @@ class Drawing:
         return width
 
     def row(self, units, edge, flip, gap=UNIT_GAP, start=None):
-        """Units as (spec, gate, source, drain, dummy) side by side, centred on x = 0 unless start is
-        given, under one implant and threshold layer. Returns each unit's x extent."""
+        """Units as (spec, gate, source, drain, dummy, flip) side by side, centred on x = 0 unless
+        start is given, under one implant and threshold layer. A unit's own flip, where it is not
+        None, turns it against the row. Returns each unit's x extent."""
         widths = [unit_width(spec) for spec, *_ in units]
         x = snap(-(sum(widths) + gap * (len(units) - 1)) / 2) if start is None else start
         placed = []
-        for (spec, gate, source, drain, dummy), width in zip(units, widths):
+        for (spec, gate, source, drain, dummy, turned), width in zip(units, widths):
             nets = [source if index % 2 == 0 else drain for index in range(spec["nf"] + 1)]
-            self.mos(spec, x, edge, flip, gate, nets, dummy)
+            if turned is None or turned == flip:
+                self.mos(spec, x, edge, flip, gate, nets, dummy)
+            else:
+                self.mos(spec, x, edge - (-1 if flip else 1) * finger(spec), turned, gate, nets, dummy)
             placed.append((x, x + width))
             x = snap(x + width + gap)
         spec = units[0][0]
@@ -319,14 +340,16 @@ class Drawing:
     # MIM capacitor
     # ------------------------------------------------------------------
 
-    def mim(self, x, y, top_net, bottom_net):
+    def mim(self, x, y, top_net, bottom_net, mirror=False):
         """A cap_mim_m3_1 unit from x, y; its plates rise to their tracks above, the bottom in
-        third metal on the left and the top in fourth metal on the right."""
+        third metal on the outer side and the top in fourth metal on the inner one."""
         self.box("capm", x, y, x + CAP, y + CAP)
         self.box("m3", x - 0.3, y - 0.3, x + CAP + 0.3, y + CAP + 0.3)
         self.cuts("via3", x, y, x + CAP, y + CAP, 0.2, 0.6, 0.3)
         self.box("m4", x, y, x + CAP, y + CAP)
         left, right = x + 1.0, x + CAP - 1.0
+        if mirror:
+            left, right = right, left
         low = self.nearest(bottom_net, left, y + CAP, 1, 3 * REACH)
         self.box("m3", left - 0.5, y + CAP, left + 0.5, low.y + 0.3)
         self.via2(left, low.y)
@@ -334,9 +357,10 @@ class Drawing:
         high = self.nearest(top_net, right, y + CAP, 1, 3 * REACH)
         self.box("m4", right - 0.5, y + CAP - 1, right + 0.5, high.y + 0.3)
         self.box("via3", right - 0.1, high.y - 0.1, right + 0.1, high.y + 0.1)
-        self.box("m3", right - 0.7, high.y - 0.2, right + 0.2, high.y + 0.2)
-        self.via2(right - 0.45, high.y)
-        high.used.append(right - 0.45)
+        inward = -0.45 if not mirror else 0.45
+        self.box("m3", min(right, right + inward) - 0.25, high.y - 0.2, max(right, right + inward) + 0.25, high.y + 0.2)
+        self.via2(right + inward, high.y)
+        high.used.append(right + inward)
 
 
 # ------------------------------------------------------------------
@@ -345,33 +369,38 @@ class Drawing:
 
 def source_units():
     drain = {"T": "tail", "P": "tp", "N": "tn"}
-    units = [(end(SOURCE), "vdd", "vdd", "vdd", True)]
+    units = [(end(SOURCE), "vdd", "vdd", "vdd", True, None)]
     for letter in SOURCE_ROW:
-        units.append((SOURCE, "vdd", "vdd", "vdd", True) if letter == "D" else (SOURCE, "vbp", "vdd", drain[letter], False))
-    return units + [(end(SOURCE), "vdd", "vdd", "vdd", True)]
+        if letter == "D":
+            units.append((SOURCE, "vdd", "vdd", "vdd", True, None))
+        else:
+            units.append((SOURCE, "vbp", "vdd", drain[letter], False, None))
+    return units + [(end(SOURCE), "vdd", "vdd", "vdd", True, None)]
 
 
 def pair_units(pattern):
-    nets = {"A": ("inp", "fn"), "B": ("inn", "fp")}
-    return [(end(PAIR), "tail", "tail", "tail", True)] + \
-        [(PAIR, nets[letter][0], "tail", nets[letter][1], False) for letter in pattern] + \
-        [(end(PAIR), "tail", "tail", "tail", True)]
+    """The inp units face up and the inn units down, so that each side's wiring mirrors the other's."""
+    nets = {"A": ("inp", "fn", False), "B": ("inn", "fp", True)}
+    return [(end(PAIR), "tail", "tail", "tail", True, None)] + \
+        [(PAIR, nets[letter][0], "tail", nets[letter][1], False, nets[letter][2]) for letter in pattern] + \
+        [(end(PAIR), "tail", "tail", "tail", True, None)]
 
 
 def sink_units():
-    units = [(end(SINK), "vss", "vss", "vss", True)]
+    """The fp units face up and the fn units down, as in the pair."""
+    units = [(end(SINK), "vss", "vss", "vss", True, None)]
     for index, letter in enumerate(SINK_ROW):
         if letter == "D":
-            units.append((SINK, "vss", "vss", "vss", True))
+            units.append((SINK, "vss", "vss", "vss", True, None))
         else:
             gate = "vcmfb_in" if index in SINK_FIFTH else "vbn"
-            units.append((SINK, gate, "vss", "fp" if letter == "P" else "fn", False))
-    return units + [(end(SINK), "vss", "vss", "vss", True)]
+            units.append((SINK, gate, "vss", "fp" if letter == "P" else "fn", False, letter == "N"))
+    return units + [(end(SINK), "vss", "vss", "vss", True, None)]
 
 
 def cascode_units(spec, gate, sources):
-    return [(end(spec), sources[0], sources[0], sources[0], True), (spec, gate, sources[0], "outp", False),
-            (spec, gate, sources[1], "outn", False), (end(spec), sources[1], sources[1], sources[1], True)]
+    return [(end(spec), sources[0], sources[0], sources[0], True, None), (spec, gate, sources[0], "outp", False, None),
+            (spec, gate, sources[1], "outn", False, None), (end(spec), sources[1], sources[1], sources[1], True, None)]
 
 
 def width_of(units):
@@ -388,27 +417,30 @@ def build():
     step = CAP + 0.6 + CAP_GAP
     caps_half = (len(CAPS) * step - CAP_GAP) / 2
     switch_half = snap(max(len(SWITCHES) * SWITCH_PITCH / 2 + 4.0, caps_half + 3.0))
+    taps = {"n": [], "p": []}
+
+    def channel(nets, top, kind=None, span=half):
+        bottom = drawing.channel(nets, top, -span, span)
+        if kind:
+            taps[kind].append((top + bottom) / 2)
+        return bottom
 
     # ------------------------------------------------------------------
     # PMOS half, top down
     # ------------------------------------------------------------------
     # a flipped row's edge is the bottom of its diffusion, an upright row's the top
 
-    well_taps = {"n": [], "p": []}
-
     vdd_rail = (-RAIL, 0.0)
     drawing.rail("vdd", *vdd_rail, -outer, outer, "n")
     source_edge = vdd_rail[0] - 0.8 - finger(SOURCE)
-    y = drawing.channel(["vbp", "tail", "tp", "tn", "|", "tp", "tn"], source_edge - gap, -half, half)
-    well_taps["n"].append((source_edge - gap + y) / 2)
+    y = channel(["vbp", "tail", "tp", "tn", "", "|", ("tp", "tn")], source_edge - gap, "n")
     pcasc_edge = y - 0.8 - finger(PCASC)
-    y = drawing.channel(["vbpc", "outp", "outn", "|", "fn", "fp", "inp", "inn"], pcasc_edge - gap, -half, half)
-    well_taps["n"].append((pcasc_edge - gap + y) / 2)
-    pair_edges = [y - gap]
-    y = drawing.channel(["tail", "|", "fn", "fp", "inp", "inn"], pair_edges[0] - finger(PAIR) - 0.8, -half, half)
-    well_taps["n"].append((pair_edges[0] - finger(PAIR) - 0.8 + y) / 2)
-    pair_edges.append(y - gap)
-    y = drawing.channel(["tail", "|"], pair_edges[1] - finger(PAIR) - 0.8, -half, half)
+    pcasc_bottom = pcasc_edge - gap
+    y = channel(["vbpc", ("outp", "outn"), "", "|", "tail", "fn", "inp"], pcasc_bottom, "n")
+    pair_tops = [y - gap]
+    y = channel(["inn", "fp", "=tail", "|", "fn", "inp"], pair_tops[0] - finger(PAIR) - gap, "n")
+    pair_tops.append(y - gap)
+    y = channel(["inn", "fp", "tail", "|"], pair_tops[1] - finger(PAIR) - gap)
     ring_n = (y - 0.6 - RING, y - 0.6)
     drawing.rail("vdd", *ring_n, -ring - RING / 2, ring + RING / 2, "n")
 
@@ -418,23 +450,23 @@ def build():
 
     ring_p = (ring_n[0] - 2.0 - RING, ring_n[0] - 2.0)
     drawing.rail("vss", *ring_p, -ring - RING / 2, ring + RING / 2, "p")
-    ncasc_edge = drawing.channel(["|", "outp", "outn", "vbnc"], ring_p[0] - 0.6, -half, half) - gap
-    y = drawing.channel(["fp", "fn", "|", "fp", "fn", "vcmfb_in", "vbn"], ncasc_edge - finger(NCASC) - 0.8, -half, half)
-    well_taps["p"].append((ncasc_edge - finger(NCASC) - 0.8 + y) / 2)
-    sink_edge = y - gap
-    vss_rail = (sink_edge - finger(SINK) - 0.8 - RAIL, sink_edge - finger(SINK) - 0.8)
+    ncasc_edge = channel(["|", ("outp", "outn"), "vbnc"], ring_p[0] - 0.6) - gap
+    sink_channel = ncasc_edge - finger(NCASC) - 0.8
+    sink_top = channel([("fp", "fn"), "", "|", "vss", "fp", "vcmfb_in", "vbn"], sink_channel, "p") - gap
+    # the rail sits as near the fn track as the vss track does to the fp one
+    y = channel(["vbn", "vcmfb_in", "fn", "|"], sink_top - finger(SINK) - gap)
+    vss_rail = (y - RAIL, y)
     drawing.rail("vss", *vss_rail, -outer, outer, "p")
 
     # ------------------------------------------------------------------
     # CMFB: switches, then capacitors
     # ------------------------------------------------------------------
 
-    switchn_edge = drawing.channel(["|", "run", "runb", "p2", "p1"], vss_rail[0], -switch_half, switch_half) - gap
-    y = drawing.channel(["rbp", "rtp", "outp", "vcm", "vcmfb", "vbn_ref", "outn", "rtn", "rbn", "runb"],
-                        switchn_edge - finger(PRESETN) - 0.8, -half, half)
-    switch_mid = y
-    switchp_edge = y - 0.8 - finger(PRESETP)
-    y = drawing.channel(["p1b", "p2b", "run", "|"], switchp_edge - gap, -switch_half, switch_half)
+    switchn_edge = channel(["|", "run", "runb", "p2", "p1"], vss_rail[0], span=switch_half) - gap
+    switch_mid = channel([("rbp", "rbn"), ("rtp", "rtn"), ("outp", "outn"), "vcm", "vcmfb", "vbn_ref", "runb"],
+                         switchn_edge - finger(PRESETN) - 0.8)
+    switchp_edge = switch_mid - 0.8 - finger(PRESETP)
+    y = channel(["p1b", "p2b", "run", "|"], switchp_edge - gap, span=switch_half)
     cmfb_vdd = (y - 0.6 - RAIL, y - 0.6)
     drawing.rail("vdd", *cmfb_vdd, -outer, outer, "n")
     cap_top = cmfb_vdd[0] - 2.5
@@ -445,25 +477,26 @@ def build():
 
     drawing.row(source_units(), source_edge, True)
     drawing.row(cascode_units(PCASC, "vbpc", ("tp", "tn")), pcasc_edge, True)
-    for pattern, edge in zip(PAIR_ROWS, pair_edges):
-        drawing.row(pair_units(pattern), edge, False)
+    for pattern, top in zip(PAIR_ROWS, pair_tops):
+        drawing.row(pair_units(pattern), top, False)
     drawing.row(cascode_units(NCASC, "vbnc", ("fp", "fn")), ncasc_edge, False)
-    drawing.row(sink_units(), sink_edge, False)
+    drawing.row(sink_units(), sink_top, False)
 
     start = -len(SWITCHES) * SWITCH_PITCH / 2
     for index, (ngate, pgate, first, second, nspec, pspec) in enumerate(SWITCHES):
         x = snap(start + index * SWITCH_PITCH)
-        drawing.row([(nspec, ngate, first, second, False)], switchn_edge, False, start=x)
-        drawing.row([(pspec, pgate, first, second, False)], switchp_edge, True, start=x)
+        drawing.row([(nspec, ngate, first, second, False, None)], switchn_edge, False, start=x)
+        drawing.row([(pspec, pgate, first, second, False, None)], switchp_edge, True, start=x)
     x = snap(start + len(SWITCHES) * SWITCH_PITCH + 0.8)
-    drawing.row([(INVN, "run", "vss", "runb", False)], switchn_edge, False, start=x)
-    drawing.row([(INVP, "run", "vdd", "runb", False)], switchp_edge, True, start=x)
+    drawing.row([(INVN, "run", "vss", "runb", False, None)], switchn_edge, False, start=x)
+    drawing.row([(INVP, "run", "vdd", "runb", False, None)], switchp_edge, True, start=x)
 
     for index, (top_net, bottom_net) in enumerate(CAPS):
-        drawing.mim(snap(-caps_half + 0.3 + index * step), snap(cap_top - CAP), top_net, bottom_net)
+        drawing.mim(snap(-caps_half + 0.3 + index * step), snap(cap_top - CAP), top_net, bottom_net,
+                    mirror=index >= len(CAPS) / 2)
 
     # ------------------------------------------------------------------
-    # Wells and ring sides
+    # Wells, ring sides and well taps
     # ------------------------------------------------------------------
 
     drawing.box("nwell", -outer - WELL, ring_n[0] - WELL, outer + WELL, WELL)
@@ -471,30 +504,28 @@ def build():
     for x in (-ring, ring):
         drawing.side(x, ring_n[0], vdd_rail[1], "n", (ring_n[1] + 0.4, vdd_rail[0] - 0.4))
         drawing.side(x, vss_rail[0], ring_p[1], "p", (vss_rail[1] + 0.4, ring_p[0] - 0.4))
-    for y in well_taps["n"]:
-        drawing.well_tap(y, -ring, ring, "n")
-    for y in well_taps["p"]:
-        drawing.well_tap(y, -ring, ring, "p")
+    for kind, levels in taps.items():
+        for y in levels:
+            drawing.well_tap(y, -ring, ring, kind)
 
     # ------------------------------------------------------------------
     # Risers
     # ------------------------------------------------------------------
     # each net of a side keeps to that side; the tail and supplies take both
 
-    pcasc_bottom = pcasc_edge - gap
     tail_x = snap(pcasc_half + 1.5)
+    x = {"out": tail_x + 2.0, "f": tail_x + 4.0, "in": tail_x + 6.0, "t": tail_x + 8.0, "bias": tail_x + 10.0}
     for sign in (-1, 1):
         drawing.riser("tail", sign * tail_x, source_edge, ring_n[1])
-    x = {"out": tail_x + 2.0, "f": tail_x + 4.0, "in": tail_x + 6.0}
-    drawing.riser("outp", -x["out"], pcasc_bottom, switch_mid)
-    drawing.riser("outn", x["out"], pcasc_bottom, switch_mid)
-    drawing.riser("fp", -x["f"], pcasc_bottom, vss_rail[1])
-    drawing.riser("fn", x["f"], pcasc_bottom, vss_rail[1])
-    drawing.riser("inp", -x["in"], pcasc_bottom, pair_edges[1])
-    drawing.riser("inn", x["in"], pcasc_bottom, pair_edges[1])
-    for offset in (half - 1.0, tail_x + 8.0):
-        drawing.riser("tp", -offset, source_edge, pcasc_edge + finger(PCASC))
-        drawing.riser("tn", offset, source_edge, pcasc_edge + finger(PCASC))
+        drawing.riser("vbn", sign * x["t"], sink_channel, vss_rail[1])
+        drawing.riser("vcmfb_in", sign * x["bias"], sink_channel, vss_rail[1])
+        drawing.riser("vss", sign * (half - 1.0), sink_channel, vss_rail[0])
+    for sign, (out, fold, gate, top) in ((-1, ("outp", "fp", "inp", "tp")), (1, ("outn", "fn", "inn", "tn"))):
+        drawing.riser(out, sign * x["out"], pcasc_bottom, switch_mid)
+        drawing.riser(fold, sign * x["f"], pcasc_bottom, vss_rail[1])
+        drawing.riser(gate, sign * x["in"], pcasc_bottom, ring_n[1])
+        for offset in (half - 1.0, x["t"]):
+            drawing.riser(top, sign * offset, source_edge, pcasc_edge + finger(PCASC))
     drawing.riser("run", switch_half - 1.0, vss_rail[0], cmfb_vdd[1])
     drawing.riser("runb", switch_half - 2.0, vss_rail[0], cmfb_vdd[1])
     drawing.strap("vdd", -outer, -outer + RAIL, cmfb_vdd[0], vdd_rail[1])
