@@ -16,7 +16,7 @@ LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.
 def main():
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/thrum_core.gds"
     png = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/thrum_core.png")
-    size = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
+    size = int(sys.argv[3]) if len(sys.argv) > 3 else 800
     window = [float(value) for value in sys.argv[4].split(",")] if len(sys.argv) > 4 else None
 
     view = lay.LayoutView()
