@@ -466,6 +466,7 @@ def build():
     switch_mid = channel([("rbp", "rbn"), ("rtp", "rtn"), ("outp", "outn"), "vcm", "vcmfb", "vbn_ref", "runb"],
                          switchn_edge - finger(PRESETN) - 0.8)
     switchp_edge = switch_mid - 0.8 - finger(PRESETP)
+    switch_taps = {"p": switchn_edge - finger(PRESETN) - 2.0, "n": switch_mid + 1.2}
     y = channel(["p1b", "p2b", "run", "|"], switchp_edge - gap, span=switch_half)
     cmfb_vdd = (y - 0.6 - RAIL, y - 0.6)
     drawing.rail("vdd", *cmfb_vdd, -outer, outer, "n")
@@ -500,13 +501,21 @@ def build():
     # ------------------------------------------------------------------
 
     drawing.box("nwell", -outer - WELL, ring_n[0] - WELL, outer + WELL, WELL)
-    drawing.box("nwell", -outer - WELL, cmfb_vdd[0] - WELL, outer + WELL, switchp_edge + finger(PRESETP) + WELL)
+    drawing.box("nwell", -outer - WELL, cmfb_vdd[0] - WELL, outer + WELL, (switch_taps["p"] + switch_taps["n"]) / 2)
     for x in (-ring, ring):
         drawing.side(x, ring_n[0], vdd_rail[1], "n", (ring_n[1] + 0.4, vdd_rail[0] - 0.4))
         drawing.side(x, vss_rail[0], ring_p[1], "p", (vss_rail[1] + 0.4, ring_p[0] - 0.4))
     for kind, levels in taps.items():
         for y in levels:
             drawing.well_tap(y, -ring, ring, kind)
+
+    # the switches' rings close through taps under their shared channel
+    switch_side = switch_half + 0.8
+    for x in (-switch_side, switch_side):
+        drawing.side(x, switch_taps["p"] - RING / 2, vss_rail[1], "p", (switch_taps["p"] + RING / 2 + 0.4, vss_rail[0] - 0.4))
+        drawing.side(x, cmfb_vdd[0], switch_taps["n"] + RING / 2, "n", (cmfb_vdd[1] + 0.4, switch_taps["n"] - RING / 2 - 0.4))
+    for kind, y in switch_taps.items():
+        drawing.well_tap(y, -switch_side, switch_side, kind)
 
     # ------------------------------------------------------------------
     # Risers
