@@ -119,6 +119,7 @@ class Track:
     def __init__(self, net, y, left, right, serves, rail=False):
         self.net, self.y, self.left, self.right, self.serves, self.rail = net, y, left, right, serves, rail
         self.used = []
+        self.cuts = []
 
 
 class Drawing:
@@ -238,8 +239,9 @@ class Drawing:
         """A first-metal column over y1..y2 that runs on to the track, with a cut onto it."""
         self.box("m1", x - STRIP / 2, min(y1, track.y - TRACK / 2), x + STRIP / 2, max(y2, track.y + TRACK / 2))
         # an n and a p column of one switch overlap on their common track and share its cut
-        if not track.rail and not any(abs(x - used) < 0.5 for used in track.used):
+        if not track.rail and not any(abs(x - cut) < STRIP for cut in track.cuts):
             self.via1(x, track.y)
+            track.cuts.append(x)
             track.used.append(x)
 
     def finish(self):
