@@ -319,8 +319,8 @@ class Drawing:
 
     def row(self, units, edge, flip, gap=UNIT_GAP, start=None):
         """Units as (spec, gate, source, drain, dummy, flip) side by side, centred on x = 0 unless
-        start is given, under one implant and threshold layer. A unit's own flip, where it is not
-        None, turns it against the row. Returns each unit's x extent."""
+        start is given, under one threshold layer. A unit's own flip, where it is not None, turns
+        it against the row."""
         widths = [unit_width(spec) for spec, *_ in units]
         x = snap(-(sum(widths) + gap * (len(units) - 1)) / 2) if start is None else start
         placed = []
@@ -336,7 +336,6 @@ class Drawing:
         if spec["device"].endswith("lvt"):
             far = edge - (-1 if flip else 1) * max(finger(unit[0]) for unit in units)
             self.box("lvtn", placed[0][0] - 0.3, min(edge, far) - 0.3, placed[-1][1] + 0.3, max(edge, far) + 0.3)
-        return placed
 
     # ------------------------------------------------------------------
     # MIM capacitor
@@ -349,20 +348,18 @@ class Drawing:
         self.box("m3", x - 0.3, y - 0.3, x + CAP + 0.3, y + CAP + 0.3)
         self.cuts("via3", x, y, x + CAP, y + CAP, 0.2, 0.6, 0.3)
         self.box("m4", x, y, x + CAP, y + CAP)
-        left, right = x + 1.0, x + CAP - 1.0
-        if mirror:
-            left, right = right, left
-        low = self.nearest(bottom_net, left, y + CAP, 1, 3 * REACH)
-        self.box("m3", left - 0.5, y + CAP, left + 0.5, low.y + 0.3)
-        self.via2(left, low.y)
-        low.used.append(left)
-        high = self.nearest(top_net, right, y + CAP, 1, 3 * REACH)
-        self.box("m4", right - 0.5, y + CAP - 1, right + 0.5, high.y + 0.3)
-        self.box("via3", right - 0.1, high.y - 0.1, right + 0.1, high.y + 0.1)
-        inward = -0.45 if not mirror else 0.45
-        self.box("m3", min(right, right + inward) - 0.25, high.y - 0.2, max(right, right + inward) + 0.25, high.y + 0.2)
-        self.via2(right + inward, high.y)
-        high.used.append(right + inward)
+        outer, inner = (x + CAP - 1.0, x + 1.0) if mirror else (x + 1.0, x + CAP - 1.0)
+        low = self.nearest(bottom_net, outer, y + CAP, 1, 3 * REACH)
+        self.box("m3", outer - 0.5, y + CAP, outer + 0.5, low.y + 0.3)
+        self.via2(outer, low.y)
+        low.used.append(outer)
+        high = self.nearest(top_net, inner, y + CAP, 1, 3 * REACH)
+        self.box("m4", inner - 0.5, y + CAP - 1, inner + 0.5, high.y + 0.3)
+        self.box("via3", inner - 0.1, high.y - 0.1, inner + 0.1, high.y + 0.1)
+        landing = inner + (0.45 if mirror else -0.45)
+        self.box("m3", min(inner, landing) - 0.25, high.y - 0.2, max(inner, landing) + 0.25, high.y + 0.2)
+        self.via2(landing, high.y)
+        high.used.append(landing)
 
 
 # ------------------------------------------------------------------
