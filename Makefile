@@ -3,24 +3,25 @@
 # Thrum simulation, tests and sign-off
 # ------------------------------------------------------------------
 
-SIGNOFF  ?= signoff
-PYTHON   ?= python3
-CONFIG   := signoff/thrum.toml
-CONFIGS  := $(wildcard signoff/*.toml)
-CORNERS  := tt ss_cold ss_hot ff_hot
-CROSSING := ff_hot_low_vdd,ss_cold_rc_low,tt_rc_high,tt_rc_low
+SIGNOFF        ?= signoff
+PYTHON         ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CONFIG         := signoff/thrum.toml
+CONFIGS        := $(wildcard signoff/*.toml)
+CORNERS        := tt ss_cold ss_hot ff_hot
+CROSSING       := ff_hot_low_vdd,ss_cold_rc_low,tt_rc_high,tt_rc_low
 
 # whole-circuit benches at typical; offset and PSRR without mismatch here
-MAIN     := function settle thd power startup offset budget
-BLOCKS   := switch_ron phase_timing ota_op ota_gain
-WHOLE    := function loop
+MAIN           := function settle thd power startup offset budget
+BLOCKS         := switch_ron phase_timing ota_op ota_gain
+WHOLE          := function loop
 
-.PHONY: sim test pytest signoff blocks crossings clean
+.PHONY: sim test pytest signoff layout plot blocks crossings clean
 
 # ------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------
-sim:
+sim: layout
 	@for bench in $(MAIN); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
@@ -29,9 +30,18 @@ sim:
 	done
 
 # ------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------
+layout:
+	$(KLAYOUT_PYTHON) layout/thrum_core.py build/gds/thrum_core.gds
+
+plot: layout
+	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/thrum_core.gds doc/thrum_core.png
+
+# ------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------
-test: pytest signoff
+test: layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -55,7 +65,7 @@ blocks:
 # ------------------------------------------------------------------
 # Block benches once at the crossings of the specification's ranges
 # ------------------------------------------------------------------
-crossings:
+crossings: layout
 	$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $(CROSSING) --schematic --out build/crossings/blocks
 	$(SIGNOFF) sim benches/crossings.toml $(WHOLE) --corner $(CROSSING) --out build/crossings/whole
 
