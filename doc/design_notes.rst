@@ -169,6 +169,24 @@ The current balance during start-up cannot be held within about 25 uA a side fro
 return path of the outputs' common-mode current while run is low (the preset in thrum_cmfb) is the place for a
 fix, and the row stays open until then.
 
+1.16 Drawn core
+---------------
+
+The core (OTA and CMFB, ``layout/thrum_core.py``) failed its checks four times on the way to a clean run.
+
+1. LVS found fp and fn shorted. A row's wires went to the nearest second-metal track of their net, which could
+   belong to the next row. Each track now serves only the row above or the row below it.
+2. DRC found contacts in the guard-ring corners overlapping the rail's contacts, and a few vias too close. The
+   script now places them apart.
+3. Magic's rules flagged P-diffusion more than 15 um from an n-tap (LU.3). Tap stripes now run under each routing
+   channel.
+4. After the inn and fn units were turned to face down, LVS found the sinks' vss track floating, because its
+   connection stopped short of the rail. It now reaches the rail.
+
+Before the rework of the wiring the extracted wiring capacitance of inp and inn differed by 7 fF (51.6 against
+44.6 fF). With the mirrored wiring it is 45.3 and 45.7 fF, outp and outn 72.9 fF each and fp and fn 108.7 and
+108.3 fF. tp and tn still differ (74.1 against 67.3 fF), because the tail track runs beside tp only.
+
 2. Block benches
 ================
 
