@@ -38,8 +38,87 @@ xoff high low 0 vdd vdd 0 thrum_bootsw
 
 .control
 set num_threads=1
-save v(vdd) v(vin) v(on) i(vsense) i(vlow) v(xdut.gate) v(xdut.top) v(xdut.pgate) v(xdut.mid)
+save v(vdd) v(vin) v(vout) v(on) v(onb) i(vsense) i(vlow)
++ v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.pgate) v(xdut.mid)
++ v(xoff.gate) v(xoff.top) v(xoff.bottom) v(xoff.pgate) v(xoff.mid)
 tran 20p 1120n
+
+* ------------------------------------------------------------------
+* Stress across every pair of device terminals
+* ------------------------------------------------------------------
+
+* Gate to bulk is skipped, because the inverted channel screens it from the oxide.
+set devices    = ( xmain xcharge xdischarge xtopsw xbottomsw xstart xfollow xrelease xcascode xpull xlift )
+set terminals  = ( vin gate vout vss  vdd gate top top  bottom onb vss vss  gate pgate top top
++                  bottom gate vin vss  pgate on bottom vss  pgate gate bottom vss  pgate gate top top
++                  gate vdd mid vss  mid onb vss vss  mid onb vdd vdd )
+set first      = ( 1 1 1 2 3 )
+set second     = ( 2 3 4 3 4 )
+set pairs      = ( drain-gate drain-source drain-bulk gate-source source-bulk )
+
+* node waves of the switching instance and the open one
+let zero = 0 * v(vdd)
+foreach node gate top bottom pgate mid
+  let n_xdut_{$node} = v(xdut.{$node})
+  let n_xoff_{$node} = v(xoff.{$node})
+end
+let n_xdut_vin  = v(vin)
+let n_xdut_vout = v(vout)
+let n_xdut_on   = v(on)
+let n_xdut_onb  = v(onb)
+let n_xdut_vdd  = v(vdd)
+let n_xdut_vss  = zero
+let n_xoff_vin  = zero + 1.05
+let n_xoff_vout = zero + 0.55
+let n_xoff_on   = zero
+let n_xoff_onb  = v(vdd)
+let n_xoff_vdd  = v(vdd)
+let n_xoff_vss  = zero
+
+let stress_max = 0
+let stress_time = 0
+set stress_device = none
+set stress_pair = none
+foreach instance xdut xoff
+  let index = 0
+  foreach device $devices
+    let pair = 1
+    while pair le 5
+      let a = 4 * index + $first[$&pair]
+      let b = 4 * index + $second[$&pair]
+      set node_a = $terminals[$&a]
+      set node_b = $terminals[$&b]
+      let across = abs(n_{$instance}_{$node_a} - n_{$instance}_{$node_b})
+      let peak = vecmax(across)
+      if peak > stress_max
+        let stress_max = peak
+        let stress_time = vecmax(time * (across ge peak))
+        set stress_device = {$instance}.{$device}
+        set stress_pair = $pairs[$&pair]
+      end
+      let pair = pair + 1
+    end
+    let index = index + 1
+  end
+
+  * boost capacitor
+  let across = abs(n_{$instance}_top - n_{$instance}_bottom)
+  let peak = vecmax(across)
+  if peak > stress_max
+    let stress_max = peak
+    let stress_time = vecmax(time * (across ge peak))
+    set stress_device = {$instance}.xboost
+    set stress_pair = top-bottom
+  end
+end
+let supply = v(vdd)[0]
+let stress_ratio = stress_max / supply
+let stress_ns = stress_time * 1e9
+let bottom_min = vecmin(n_xdut_bottom)
+echo "largest stress on $stress_device $stress_pair at $&stress_ns ns"
+echo "stress_max_v = $&stress_max"
+echo "stress_ratio = $&stress_ratio"
+echo "bottom_min_v = $&bottom_min"
 
 * ------------------------------------------------------------------
 * Resistance at the end of each closed phase
@@ -104,22 +183,10 @@ echo "turn_on_ns = $&ton_ns"
 echo "turn_off_ns = $&toff_ns"
 
 * ------------------------------------------------------------------
-* Stress and leakage
+* Off leakage
 * ------------------------------------------------------------------
 
-* largest voltage across an oxide or a channel
-let stress_pgate = vecmax(abs(v(xdut.top) - v(xdut.pgate)))
-let stress_release = vecmax(abs(v(xdut.gate) - v(xdut.pgate)))
-let stress_gate = vecmax(abs(v(xdut.gate) - v(vin)))
-let stress_cascode = vecmax(abs(v(xdut.gate) - v(xdut.mid)))
-let stress_max = stress_pgate
-foreach stress stress_release stress_gate stress_cascode
-  if $stress > stress_max
-    let stress_max = $stress
-  end
-end
 let leak = abs(i(vlow)[length(i(vlow)) - 1]) * 1e12
-echo "stress_max_v = $&stress_max"
 echo "leakage_off_pa = $&leak"
 .endc
 
