@@ -48,10 +48,10 @@ tran 20p 1120n
 * ------------------------------------------------------------------
 
 * Gate to bulk is skipped, because the inverted channel screens it from the oxide.
-set devices    = ( xmain xcharge xdischarge xtopsw xbottomsw xstart xfollow xrelease xcascode xpull xlift )
+set devices    = ( xmain xcharge xdischarge xtopsw xbottomsw xjoin xstart xfollow xcancelp xpark xcascode xpull xlift xcancelm )
 set terminals  = ( vin gate vout vss  vdd gate top top  bottom onb vss vss  gate pgate top top
-+                  bottom gate vin vss  pgate on bottom vss  pgate gate bottom vss  pgate gate top top
-+                  gate vdd mid vss  mid onb vss vss  mid onb vdd vdd )
++                  bottom gate vin vss  vin on bottom vss  pgate on bottom vss  pgate gate bottom vss  pgate onb pgate vss  pgate on vdd vdd
++                  gate vdd mid mid  mid onb vss vss  mid onb vdd vdd  mid on mid vss )
 set first      = ( 1 1 1 2 3 )
 set second     = ( 2 3 4 3 4 )
 set pairs      = ( drain-gate drain-source drain-bulk gate-source source-bulk )

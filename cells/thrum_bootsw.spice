@@ -26,7 +26,7 @@ ctop       top    vss    5f                                                     
 * Precharge
 * ------------------------------------------------------------------
 
-xcharge    vdd    gate   top    top  sky130_fd_pr__pfet_01v8     w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ refills the capacitor in a few ns of the open phase
+xcharge    vdd    gate   top    top  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ refills the capacitor in a few ns of the open phase
 xdischarge bottom onb    vss    vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ weak, so the gate is off before the bottom plate pulls on vin
 
 * ------------------------------------------------------------------
@@ -35,9 +35,11 @@ xdischarge bottom onb    vss    vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad
 
 xtopsw     gate   pgate  top    top  sky130_fd_pr__pfet_01v8     w=4   l=0.15 ad=1.16  as=1.16  pd=8.58  ps=8.58   $ sets the turn-on time, under 0.5 ns at ss_cold
 xbottomsw  bottom gate   vin    vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ carries the gate charge from vin without lagging the gate
-xstart     pgate  on     bottom vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ twice xrelease, so it wins the start of turn-on
-xfollow    pgate  gate   bottom vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58   $ keeps pgate on the bottom plate, so xtopsw sees only the boost
-xrelease   pgate  gate   top    top  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ minimum, it only has to turn xtopsw off
+xjoin      vin    on     bottom vss  sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xstart     pgate  on     bottom vss  sky130_fd_pr__nfet_01v8_lvt w=1   l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58   $ twice xrelease, so it wins the start of turn-on
+xfollow    pgate  gate   bottom vss  sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+xcancelp   pgate  onb    pgate  vss  sky130_fd_pr__nfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
+xpark      pgate  on     vdd    vdd  sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------
 * Gate discharge
@@ -46,8 +48,9 @@ xrelease   pgate  gate   top    top  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad
 * mid is lifted to vdd while the switch is closed, which keeps the
 * cascode drain-source voltage near vin instead of vin plus a threshold.
 
-xcascode   gate   vdd    mid    vss  sky130_fd_pr__nfet_01v8     w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ wide to hold down the drain overshoot at turn-off
-xpull      mid    onb    vss    vss  sky130_fd_pr__nfet_01v8     w=3   l=0.15 ad=0.87  as=0.87  pd=6.58  ps=6.58   $ sets the turn-off time, about 0.1 ns
-xlift      mid    onb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58   $ minimum, mid only has to rest at vdd while closed
+xcascode   gate   vdd    mid    mid  sky130_fd_pr__nfet_01v8     w=6   l=0.15 ad=1.74  as=1.74  pd=12.58 ps=12.58  $ wide to hold down the drain overshoot at turn-off
+xpull      mid    onb    vss    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 ad=0.435  as=0.435  pd=3.58  ps=3.58   $ sets the turn-off time, about 0.1 ns
+xlift      mid    onb    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4 l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58   $ minimum, mid only has to rest at vdd while closed
+xcancelm   mid    on     mid    vss  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58  ps=5.58
 
 .ends thrum_bootsw
