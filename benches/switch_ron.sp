@@ -1,7 +1,7 @@
 Thrum bootstrapped switch on-resistance
 * ------------------------------------------------------------------
 * switch_ron.sp
-* On-resistance and boosted gate of thrum_bootsw
+* On-resistance, boost and terminal stress of thrum_bootsw
 * ------------------------------------------------------------------
 
 vdd vdd 0 {vdd}
@@ -42,19 +42,48 @@ save v(vdd) v(vin) v(vout) v(on) v(onb) i(vsense) i(vlow)
 + v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.pgate) v(xdut.mid)
 + v(xoff.gate) v(xoff.top) v(xoff.bottom) v(xoff.pgate) v(xoff.mid)
 tran 20p 1120n
+if time[length(time) - 1] < 1119n
+  echo "error: transient stopped early"
+  quit 1
+end
 
 * ------------------------------------------------------------------
 * Stress across every pair of device terminals
 * ------------------------------------------------------------------
 
+* drain, gate, source and bulk of each transistor, in the order listed
+set devices    = ( xmain xcharge xdischarge xtopsw xbottomsw xjoin xstart xfollow
++                  xcancelp xpark xcascode xpull xlift xcancelm )
+set terminals  = ( vin    gate   vout   vss
++                  vdd    gate   top    top
++                  bottom onb    vss    vss
++                  gate   pgate  top    top
++                  bottom gate   vin    vss
++                  vin    on     bottom vss
++                  pgate  on     bottom vss
++                  pgate  gate   bottom vss
++                  pgate  onb    pgate  vss
++                  pgate  on     vdd    vdd
++                  gate   vdd    mid    mid
++                  mid    onb    vss    vss
++                  mid    onb    vdd    vdd
++                  mid    on     mid    vss )
+
 * Gate to bulk is skipped, because the inverted channel screens it from the oxide.
-set devices    = ( xmain xcharge xdischarge xtopsw xbottomsw xjoin xstart xfollow xcancelp xpark xcascode xpull xlift xcancelm )
-set terminals  = ( vin gate vout vss  vdd gate top top  bottom onb vss vss  gate pgate top top
-+                  bottom gate vin vss  vin on bottom vss  pgate on bottom vss  pgate gate bottom vss  pgate onb pgate vss  pgate on vdd vdd
-+                  gate vdd mid mid  mid onb vss vss  mid onb vdd vdd  mid on mid vss )
 set first      = ( 1 1 1 2 3 )
 set second     = ( 2 3 4 3 4 )
 set pairs      = ( drain-gate drain-source drain-bulk gate-source source-bulk )
+
+* both plates of each capacitor
+set capacitors = ( xboost xmidcap )
+set plates     = ( top bottom mid vdd )
+
+let devicecount = $#devices
+let terminalcount = $#terminals
+if terminalcount ne 4 * devicecount
+  echo "error: device table holds $&terminalcount terminals for $&devicecount devices"
+  quit 1
+end
 
 * node waves of the switching instance and the open one
 let zero = 0 * v(vdd)
@@ -80,6 +109,8 @@ let stress_time = 0
 set stress_device = none
 set stress_pair = none
 foreach instance xdut xoff
+
+  * transistors
   let index = 0
   foreach device $devices
     let pair = 1
@@ -101,20 +132,34 @@ foreach instance xdut xoff
     let index = index + 1
   end
 
-  * boost capacitor
-  let across = abs(n_{$instance}_top - n_{$instance}_bottom)
-  let peak = vecmax(across)
-  if peak > stress_max
-    let stress_max = peak
-    let stress_time = vecmax(time * (across ge peak))
-    set stress_device = {$instance}.xboost
-    set stress_pair = top-bottom
+  * capacitors
+  let index = 0
+  foreach device $capacitors
+    let a = 2 * index + 1
+    let b = 2 * index + 2
+    set node_a = $plates[$&a]
+    set node_b = $plates[$&b]
+    let across = abs(n_{$instance}_{$node_a} - n_{$instance}_{$node_b})
+    let peak = vecmax(across)
+    if peak > stress_max
+      let stress_max = peak
+      let stress_time = vecmax(time * (across ge peak))
+      set stress_device = {$instance}.{$device}
+      set stress_pair = {$node_a}-{$node_b}
+    end
+    let index = index + 1
   end
 end
+
+* The ratio is read to 1% of the supply, because the drive's own edges
+* carry on and onb a few millivolts past the rails through their 200 ohm.
 let supply = v(vdd)[0]
-let stress_ratio = stress_max / supply
+let stress_ratio = floor(100 * stress_max / supply + 0.5) / 100
 let stress_ns = stress_time * 1e9
 let bottom_min = vecmin(n_xdut_bottom)
+if vecmin(n_xoff_bottom) < bottom_min
+  let bottom_min = vecmin(n_xoff_bottom)
+end
 echo "largest stress on $stress_device $stress_pair at $&stress_ns ns"
 echo "stress_max_v = $&stress_max"
 echo "stress_ratio = $&stress_ratio"
