@@ -187,6 +187,39 @@ Before the rework of the wiring the extracted wiring capacitance of inp and inn 
 44.6 fF). With the mirrored wiring it is 45.3 and 45.7 fF, outp and outn 72.9 fF each and fp and fn 108.7 and
 108.3 fF. tp and tn still differ (74.1 against 67.3 fF), because the tail track runs beside tp only.
 
+1.17 Bootstrapped switch above the supply
+-----------------------------------------
+
+Once switch_ron watched every pair of terminals of every device (gate to bulk aside, which reaches vin plus vdd
+under an inverted channel in any bootstrapped switch), the first cell showed 2.61 V at tt and 2.73 V at ff_hot
+across the cascode's drain junction, whose drain sits on the boosted gate with its bulk on vss, 2.12 V and 2.27 V
+gate to source on xstart at turn-on, and the bottom plate at -0.32 V. The following were met on the way to the
+present cell (bench switch_ron unless stated).
+
+1. The cascode's junction was cured by an isolated p-well on mid over a deep n-well, with a 4 fF estimate of the
+   well junction. The kit's diode model of that junction made every transient stop on a time step too small.
+2. The bottom plate fed the gate at turn-on before xbottomsw conducted, which took it to -0.32 V. A wider xlift,
+   the minimum xjoin from vin and a low-threshold xstart keep it within 2 mV of vss.
+3. At turn-off the falling gate dragged top down through xtopsw while pgate sat on the bottom plate (-0.24 V, and
+   2.04 V drain to gate on xdischarge at tt). pgate now rests at vdd through xpark.
+4. xdischarge widened to 4 um let the ADC switch's bottom plate pull on vin before its gate was off, and THD fell
+   to 74.0 dB at ss_hot (bench thd). It is back at 1 um.
+5. mid fell ahead of the gate at turn-off, which put 1.68 V from drain to source on the cascode at ss_cold. The
+   cascode stays 6 um and xpull became 2 um. A 10 um cascode gave 68.6 dB of THD at ss_hot and was dropped.
+6. Edge coupling lifted mid up to 50 mV and pgate up to 100 mV above vdd. The dummies xcancelm and xcancelp and a
+   small MIM from mid to vdd cancel it.
+7. xjoin lifted the bottom plate before the gate rose, which put 1.74 V from top to gate at ss_cold. xjoin is
+   minimum and xcharge 4 um.
+
+The largest voltage is now xpark's gate to source, 1.0036 to 1.0044 times the supply, because the control input
+on rings 4 to 8 mV below ground through the bench's 200 ohm drive at each edge. Every node inside the switch stays
+within 3 mV of the rails. The row switch_stress stays open with that figure. The fix costs accuracy: the held
+error rose from 0.64 to 2.36 mV at tt and from 0.67 to 2.67 mV at ff_hot, and THD at ff_hot fell from 87.3 to
+78.9 dB (benches function and thd). At turn-off xpark releases pgate as soon as on falls, and the gate then drags
+the boost capacitor only when vin is high, so the charge drawn from vin depends on the signal. An attempt to make
+that drag the same at every input cut the held error to 1.47 mV at tt but brought back a 0.1 V dip of the bottom
+plate.
+
 2. Block benches
 ================
 

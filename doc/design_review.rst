@@ -115,6 +115,11 @@ whose cover is not built yet says so.
      - minor
      - Not fixed. Six mends in thrum_bias failed (design notes, section 1.15). The preset in thrum_cmfb is the place for a fix.
      - The project's row vcm_push (at most 50 mV at every corner), unmet and listed as pending with its best figure.
+   * - R-6
+     - thrum_bootsw puts more than the supply across its devices: 2.12 V gate to source on xstart at tt and 2.27 V at ff_hot, 2.6 V on the cascode's drain junction, and the floating bottom plate dips to -0.32 V.
+     - minor
+     - The cascode sits in its own p-well on mid over a deep n-well, pgate rests at vdd through xpark, xjoin and a wider xlift hold the bottom plate up at turn-on, and two dummies cancel the edge coupling on pgate and mid (design notes, section 1.17). The held error rose from about 0.7 mV to 2.7 mV at worst.
+     - The project's row switch_stress (the largest voltage across any terminal pair over the supply, bench switch_ron) at every corner. It reads 1.0036 to 1.0044, because the control input on rings a few millivolts below ground through the bench's 200 ohm drive, and is listed as pending.
    * - R-7
      - At ss, 1.62 V and 85 C the schematic gave a THD of 64.1 dB and a settling time of 30.7 ns, worse than at any locked corner.
      - serious
