@@ -16,6 +16,9 @@ MAIN           := function settle thd power startup offset budget
 BLOCKS         := switch_ron phase_timing ota_op ota_gain
 WHOLE          := function loop
 
+comma := ,
+space := $(subst ,, )
+
 .PHONY: sim test pytest signoff layout plot blocks crossings clean
 
 # ------------------------------------------------------------------
@@ -53,20 +56,20 @@ signoff:
 	done
 
 # ------------------------------------------------------------------
-# Block benches at every corner, recorded in the design notes
+# Block benches, recorded in the design notes
 # ------------------------------------------------------------------
-blocks:
-	@for bench in $(BLOCKS); do \
-	  for corner in $(CORNERS); do \
-	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --schematic || exit 1; \
-	  done; \
-	done
+# every corner, then once at the crossings of the specification's ranges
+REVISION := $(shell git rev-parse --short HEAD 2>/dev/null)
 
-# ------------------------------------------------------------------
-# Block benches once at the crossings of the specification's ranges
-# ------------------------------------------------------------------
+blocks:
+	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner $(subst $(space),$(comma),$(CORNERS)) --schematic --out build/blocks
+	$(PYTHON) doc/tables.py build/blocks/spec $(subst $(space),$(comma),$(CORNERS)) doc/tables/blocks \
+	  --source "make blocks on commit $(REVISION)"
+
 crossings: layout
 	$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $(CROSSING) --schematic --out build/crossings/blocks
+	$(PYTHON) doc/tables.py build/crossings/blocks/spec $(CROSSING) doc/tables/crossings \
+	  --source "make crossings on commit $(REVISION)"
 	$(SIGNOFF) sim benches/crossings.toml $(WHOLE) --corner $(CROSSING) --out build/crossings/whole
 
 clean:
