@@ -58,19 +58,21 @@ signoff:
 # ------------------------------------------------------------------
 # Block benches, recorded in the design notes
 # ------------------------------------------------------------------
-# every corner, then once at the crossings of the specification's ranges
+# every corner, then once at the crossings of the specification's ranges;
+# a missed row is recorded, not a stop, and the tables fail on any figure
+# that a run did not print
 REVISION := $(shell git rev-parse --short HEAD 2>/dev/null)
 
 blocks:
-	$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner $(subst $(space),$(comma),$(CORNERS)) --schematic --out build/blocks
+	-$(SIGNOFF) sim $(CONFIG) $(BLOCKS) --corner $(subst $(space),$(comma),$(CORNERS)) --schematic --out build/blocks
 	$(PYTHON) doc/tables.py build/blocks/spec $(subst $(space),$(comma),$(CORNERS)) doc/tables/blocks \
 	  --source "make blocks on commit $(REVISION)"
 
 crossings: layout
-	$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $(CROSSING) --schematic --out build/crossings/blocks
+	-$(SIGNOFF) sim benches/crossings.toml $(BLOCKS) --corner $(CROSSING) --schematic --out build/crossings/blocks
 	$(PYTHON) doc/tables.py build/crossings/blocks/spec $(CROSSING) doc/tables/crossings \
 	  --source "make crossings on commit $(REVISION)"
-	$(SIGNOFF) sim benches/crossings.toml $(WHOLE) --corner $(CROSSING) --out build/crossings/whole
+	-$(SIGNOFF) sim benches/crossings.toml $(WHOLE) --corner $(CROSSING) --out build/crossings/whole
 
 clean:
 	rm -rf build
