@@ -223,50 +223,57 @@ plate.
 2. Block benches
 ================
 
-The block benches run by ``make blocks`` at tt, ss_cold and ff_hot gave the figures below (schematic), in a
-run on commit 4fb8415, whose cells are those of commit d26f97a.
+The block benches run by ``make blocks`` at the four corners gave the figures below (schematic), in a run on
+commit 0aaf113. ``doc/tables.py`` writes each table from that run.
 
-The switch table gives the on-resistance of thrum_bootsw from 0.55 V to 1.05 V (bench switch_ron).
+The switch table gives the on-resistance of thrum_bootsw from 0.55 V to 1.05 V and the largest voltage across any
+pair of terminals of its devices (bench switch_ron).
 
-=============================== ==== ======= ======
-Figure                          tt   ss_cold ff_hot
-=============================== ==== ======= ======
-On-resistance, least (ohm)      84.3 80.2    85.5
-On-resistance, most (ohm)       88.8 85.6    89.5
-Boosted gate drive, least (V)   1.56 1.43    1.68
-Turn-on (ns)                    0.29 0.41    0.22
-Largest voltage on a device (V) 1.82 1.73    2.00
-Off leakage (pA)                0.56 0.55    4.92
-=============================== ==== ======= ======
+.. include:: tables/blocks/switch.rst
 
 The phase table gives the timing of thrum_phase with its real loads (bench phase_timing).
 
-========================== ==== ======= ======
-Figure (ns)                tt   ss_cold ff_hot
-========================== ==== ======= ======
-clk fall to p2 rise        1.92 2.76    1.52
-p1e lead on p1             0.49 0.71    0.39
-Gap p1 fall to p2 rise     1.03 1.50    0.81
-Gap p2 fall to p1 rise     1.10 1.59    0.87
-hold fall ahead of p2 fall 0.21 0.27    0.17
-hold fall to p1 rise       1.31 1.86    1.04
-========================== ==== ======= ======
+.. include:: tables/blocks/phase.rst
 
-The OTA table gives the operating point at hold (bench ota_op) and the open-loop differential gain with
-1.5 pF a side (bench ota_gain). The saturation margin is the least of vds - vdsat over every device.
+The OTA table gives the operating point at hold (bench ota_op) and the open-loop differential gain with 1.5 pF a
+side (bench ota_gain). The saturation margin is the least of vds - vdsat over every device of the OTA.
 
-============================= ===== ======= ======
-Figure                        tt    ss_cold ff_hot
-============================= ===== ======= ======
-Saturation margin, least (mV) 163   126     108
-Folding node (V)              0.433 0.451   0.388
-Top-source drain (V)          1.392 1.195   1.599
-Tail (V)                      1.142 1.283   1.011
-Gain at 0.55 V output (dB)    48.9  50.4    50.7
-Gain at 0.80 V output (dB)    64.5  66.7    61.5
-Gain at 1.05 V output (dB)    65.9  62.3    63.5
-============================= ===== ======= ======
+.. include:: tables/blocks/ota.rst
 
-The gain misses the THD budget's design target of 60 dB at both swing ends and 70 dB at the centre. The THD
-row is met with margin regardless (75.2 dB at tt, its worst corner, in the sign-off inside ``.ci/run`` on a clean clone of commit d26f97a), so the shortfall is kept
-here and not in the pending list, which holds only rows of the specification.
+The gain at the bottom of the swing at ss_hot (57.3 dB) stays under the plan's 60 dB design target, and the gain
+at the centre under its 70 dB. The THD row is met with a wide margin regardless (section 4), so the shortfall is
+kept here and not in the pending list.
+
+3. Crossings
+============
+
+``make crossings`` runs the block benches once, outside CI, at the crossings of the specification's ranges: ff at
+85 C and 1.62 V with the passives low (ff_hot_low_vdd), ss at -40 C and 1.62 V with the passives low
+(ss_cold_rc_low), and tt with the passives high and low (tt_rc_high, tt_rc_low). Its run on commit 0aaf113 gave
+the tables below (schematic).
+
+.. include:: tables/crossings/switch.rst
+
+.. include:: tables/crossings/phase.rst
+
+.. include:: tables/crossings/ota.rst
+
+Every block works at the four crossings. Two figures fall short of a target there. The switch's largest voltage
+is 1.003 to 1.004 times the supply, as at the locked corners (row switch_stress, pending). The OTA's folding
+node follows the poly resistor of its bias, so with the passives low it falls to 0.26 V and the least saturation
+margin to 94 mV (ss_cold_rc_low), under the plan's 100 mV target, while the gain stays at least 59.8 dB. No row of
+the specification depends on that margin, so it is recorded here.
+
+The same run took the whole circuit through the function and loop benches at the four crossings, with the
+extracted core and the other blocks as schematics. The table gives the figures, each against the row that holds it
+at the locked corners.
+
+======================================= ============== ============== ========== =========
+Figure                                  ff_hot_low_vdd ss_cold_rc_low tt_rc_high tt_rc_low
+======================================= ============== ============== ========== =========
+Held error over the staircase (mV)      2.74           2.10           2.14       2.44
+Differential phase margin in hold (deg) 78.9           78.6           80.7       78.6
+Common-mode phase margin in hold (deg)  88.4           90.0           89.5       88.6
+======================================= ============== ============== ========== =========
+
+Every figure meets its row (held error at most 5 mV, both margins at least 60 degrees).
