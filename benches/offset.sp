@@ -22,7 +22,7 @@ vsn  sign 0 0.8
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(hold)
-tran 0.1n 1.35u 0 0.5n
+tran 0.1n 1.65u 0 0.5n
 let adcdiff = v(adcp) - v(adcn)
 let adccm = (v(adcp) + v(adcn)) / 2
 
@@ -30,12 +30,13 @@ let adccm = (v(adcp) + v(adcn)) / 2
 * Read once the common mode has settled
 * ------------------------------------------------------------------
 * a hold is read only when its common mode is within 0.5 mV of the hold
-* before, so a start-up transient never passes for offset
+* before, so a start-up transient never passes for offset; the common
+* mode halves its error each cycle, so ss_cold needs up to cycle 14
 let previous = -1
 let tprevious = 0
 let found = 0
 let cycle = 5
-while cycle < 13
+while cycle < 16
   let tstart = 100n * cycle + 60n
   let thold = -1
   meas tran thold when v(hold)=0.8 fall=1 td=$&tstart

@@ -220,6 +220,16 @@ the boost capacitor only when vin is high, so the charge drawn from vin depends 
 that drag the same at every input cut the held error to 1.47 mV at tt but brought back a 0.1 V dip of the bottom
 plate.
 
+1.18 Offset read window too short at ss_cold
+--------------------------------------------
+
+In the first sign-off with the extracted core and the present switch, 39 of the 50 offset samples at ss_cold
+stopped with "output common mode never settled", and one at ss_hot. After run the output common mode started
+about 34 mV from its final value and halved its error each cycle, as the switched-capacitor CMFB does with equal
+sense and refresh capacitors, so the step between holds was still 0.6 to 1.1 mV at the last hold the bench read
+(cycle 12), and the worst sample needed two more. The bench's settling test (0.5 mV between holds) was kept, and
+its window now runs to cycle 15, one spare, which costs a fifth more time on every offset sample.
+
 2. Block benches
 ================
 

@@ -8,7 +8,8 @@ predicts the offset sigma from the kit's mismatch parameters before the mismatch
 
 ## 1. Block diagram
 
-The circuit is hand-written SPICE in `cells/`, one block a file.
+The circuit is hand-written SPICE in `cells/`, one block a file. The core (thrum_ota with thrum_cmfb) is also
+drawn, by `layout/thrum_core.py`, and every whole-circuit bench simulates its extracted netlist.
 
 ```
                  +--------------------+   p1, p1e, p2     +-------------------+
@@ -17,13 +18,16 @@ The circuit is hand-written SPICE in `cells/`, one block a file.
                  +--------------------+                   | switches,         |
                           | hold, holdb (to the ADC)      | Cs = 2 pF a side  |
                           v                               |                   |
-   vinp, vinn --------------------------------------------> in      xp, xn ---+--> thrum_core
+   vinp, vinn --------------------------------------------> in      xp, xn ---+--> thrum_core (drawn)
                                                           |                   |    thrum_ota (folded
    voutp, voutn <-----------------------------------------| out <-------------+--- cascode, PMOS in)
                                                           +-------------------+    thrum_cmfb (SC CMFB,
    ibias, en -----> thrum_bias ---- vbp, vbpc, vbnc, vbn, vbn_ref --------------->   preset on run low)
    vcm, vcmi -----> decoupled on chip, to the CMFB and the top-plate switches
 ```
+
+thrum_core brings the CMFB output (vcmfb) and the sinks' control gate (vcmfb_in) out as two ports, which
+thrum_th joins, so that a testbench can break the common-mode loop between them.
 
 thrum_th is the whole track-and-hold. Its ports are listed in the table below.
 
@@ -76,32 +80,40 @@ CI runs one ngspice thread a run, with the corners and mismatch samples in paral
 
 ## 3. Set-up
 
-The project needs ngspice, the SKY130 kit under `PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the
-project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
-failing item is listed in `signoff/pending`.
+The project needs ngspice, Magic, netgen, KLayout with its Python module, the SKY130 kit under `PDK_ROOT`,
+Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run that ends in
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
 
-The main job simulates the whole circuit at typical and prints its table of results:
+The main job draws the core and simulates the whole circuit at typical, then prints its table of results:
 
 ```
 make sim
 ```
 
-The tests run pytest and then `signoff run` on every configuration in `signoff/`:
+The tests draw the core, run pytest and then `signoff run` on every configuration in `signoff/`:
 
 ```
 make test
 ```
 
-`make blocks` runs the block benches (switch on-resistance, phase timing, OTA operating point and gain over the
-swing) at tt, ss_cold and ff_hot. CI runs `.ci/run`, which installs what the project uses and runs `make test`.
+Other targets are listed in the table below. CI runs `.ci/run`, which installs what the project uses and runs
+`make test`.
+
+| Target | Does |
+|---|---|
+| `make layout` | writes `build/gds/thrum_core.gds` |
+| `make plot` | redraws `doc/thrum_core.png` from the layout |
+| `make blocks` | block benches at the four corners, and their tables in `doc/tables/blocks` |
+| `make crossings` | block benches at the crossings of the specification's ranges, and their tables in `doc/tables/crossings` |
 
 ## 4. Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one block a file, the parents thrum_core and thrum_th |
-| `benches/` | ngspice testbenches, their post scripts and the shared fixture |
+| `layout/` | klayout.db script of the drawn core and its picture |
+| `benches/` | ngspice testbenches, their post scripts, the shared fixture and the crossing corners |
 | `thrum/` | offset budget, offset, spectrum and alive measurements |
-| `tests/` | pytest, with the project's own inputs in `tests/cases/` |
-| `signoff/` | configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `tests/` | pytest, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | configurations, the locked limits and the pending list |
+| `doc/` | design review, design notes, their generated tables and the picture of the core |
