@@ -287,3 +287,43 @@ Common-mode phase margin in hold (deg)  88.4           90.0           89.5      
 ======================================= ============== ============== ========== =========
 
 Every figure meets its row (held error at most 5 mV, both margins at least 60 degrees).
+
+4. Schematic against the extracted core
+=======================================
+
+The table gives every row of ``signoff/thrum.toml`` on the schematic core beside the extracted one, each at its
+worst corner or mismatch sample. The extracted figures come from the sign-off inside ``.ci/run`` on a clean clone
+of commit 04db6c5, and the schematic ones from ``signoff sim`` of the same benches with ``--schematic`` on the
+same cells (commit 04db6c5). The drawn cells' schematics hold no estimated wire loads, because LVS refuses ideal
+elements, so the schematic core here has none. The other blocks are schematics in both runs.
+
+==================================================== ============= ================ ================
+Row                                                  Limit         Schematic        Extracted core
+==================================================== ============= ================ ================
+Held error, typical (mV)                             at most 5     2.39 (tt)        2.24 (tt)
+Held error (mV)                                      at most 5     2.71 (ff_hot)    2.55 (ff_hot)
+Offset sigma, 50 samples a corner (mV)               at most 2.5   1.75 (ff_hot)    1.57 (ff_hot)
+Offset sigma at typical (mV)                         at most 2.5   1.73 (tt)        1.54 (tt)
+Offset sigma from the budget (mV)                    at most 2.5   1.71 (tt)        1.71 (tt)
+Settling to 0.1% (ns)                                at most 40    26.4 (ss_hot)    26.9 (ss_hot)
+THD at 1.09375 MHz (dB)                              at least 60   78.7 (ff_hot)    79.4 (ff_hot)
+PSRR, worst of 20 samples (dB)                       at least 40   49.3 (tt)        62.3 (tt)
+Differential phase margin in hold (deg)              at least 60   81.3 (ff_hot)    78.6 (ff_hot)
+Common-mode start-up (cycles)                        at most 10    5 (tt)           6 (ss_cold)
+Integrated output noise, .noise estimate (uV rms)    at most 250   218 (tt)         217 (tt)
+Power (mW)                                           at most 2.5   0.774 (tt)       0.774 (tt)
+ADC switch open before the output short (ns)         at least 0.5  1.05 (ff_hot)    1.05 (ff_hot)
+Common-mode start-up, sense 100 mV off (cycles)      at most 10    5 (tt)           6 (ss_cold)
+Common-mode phase margin in hold (deg)               at least 60   87.1 (ff_hot)    88.2 (ff_hot)
+Bias settled after en or the supply ramp (ns)        at most 300   246 (ss_hot)     265 (ss_hot)
+vcm moved by the start-up (mV)                       at most 50    369 (ff_hot)     362 (ff_hot)
+Largest switch voltage over the supply               at most 1     1.0044 (ss_hot)  1.0044 (ss_hot)
+==================================================== ============= ================ ================
+
+The budget, the phase timing and the switch stress do not depend on the drawn core, so they agree. The mismatch
+run over the budget is 1.01 on the schematic and 0.90 on the extracted core, both inside 0.75 to 1.25. The two
+mismatch runs use the same seeds on different netlists, and their samples need not match one for one, so the
+0.18 mV between the offset sigmas and the 13 dB between the worst PSRR samples were not traced to a cause. At ss_hot, where
+the project keeps at least 4 dB of THD margin (64 dB), the THD is 80.9 dB on the schematic and 81.9 dB on the
+extracted core.
+

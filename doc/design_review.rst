@@ -54,7 +54,7 @@ whose cover is not built yet says so.
      - A railed or frozen circuit reads 0 ns settling, 0 cycles, high PSRR, low power and 0 mV offset.
      - serious
      - Every deck and post script checks the output common mode, the held value and settling before it prints, and exits with an error otherwise.
-     - Dead-circuit cases in tests/test_alive.py and tests/test_spectrum.py. The planted circuit fault is not built yet.
+     - Dead-circuit cases in tests/test_alive.py and tests/test_spectrum.py, and the planted fault bias_startup_enable, whose dead bias the bias_startup row catches by printing its whole window.
    * - DR-7
      - With sinks smaller than the tail a full-scale hold start cuts off an NMOS cascode.
      - minor

@@ -45,38 +45,62 @@ thrum_th is the whole track-and-hold. Its ports are listed in the table below.
 
 ## 2. Results
 
-Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit d26f97a, on the
-schematic (no block is drawn yet) with estimated wire loads. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
--40 C) and ff_hot (ff, 1.98 V, 85 C). Each figure is the worst over its corners or mismatch samples.
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 04db6c5. The
+whole-circuit benches simulate the extracted core (thrum_core, drawn) with the other blocks as schematics, which
+signoff reports as "met on the schematic" because not every block is drawn. The block benches and the budget run on
+schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C,
+passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Each figure is the worst over its corners or mismatch
+samples.
 
-| Row | Limit | Figure | Worst at | Status |
-|---|---|---|---|---|
-| Held error over a DC staircase, typical | at most 5 mV | 0.86 mV | tt | met |
-| Held error over a DC staircase | at most 5 mV | 0.92 mV | ff_hot | met |
-| Offset sigma, 50 mismatch samples a corner | at most 2.5 mV | 1.48 mV | ff_hot | met |
-| Offset sigma at typical | at most 2.5 mV | 1.46 mV | tt | met |
-| Offset sigma predicted by the budget | at most 2.5 mV | 1.73 mV | tt | met |
-| Mismatch run over budget | 0.75 to 1.25 | 0.84 | tt | met |
-| Settling to 0.1% after a full-scale step | at most 40 ns | 23.8 ns | ss_cold | met |
-| THD at 1.09375 MHz, 64 samples | at least 60 dB | 75.2 dB | tt | met |
-| PSRR, worst of 20 mismatch samples | at least 40 dB | 60.5 dB | tt | met |
-| Differential phase margin in hold | at least 60 deg | 84.8 deg | ff_hot | met on the schematic |
-| Common-mode start-up | at most 10 cycles | 5 cycles | tt | met |
-| Integrated output noise, a .noise estimate | at most 250 uV rms | 182 uV rms | tt | met |
-| Power | at most 2.5 mW | 0.77 mW | tt | met |
-| Model THD against the transistors | at most 3 dB | | | model not built |
-| Model SNDR, 4096 samples (stretch) | at least 58 dB | | | model not built |
-| Sequencer bench, reset test, flow | 0 faults, no negative slack | | | sequencer not built |
-| ADC switch open before the output short (own row) | at least 0.5 ns | 1.04 ns | ff_hot | met |
-| Common-mode start-up, sense capacitors 100 mV off (own row) | at most 10 cycles | 5 cycles | tt | met |
+The table gives the specification's rows.
 
-The phase margin row is specified on the extracted core, which is not drawn yet. Everything not yet built or
-met is listed in `signoff/pending`, which CI prints.
+| Row | Limit | Figure | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| Held error over a DC staircase, typical | at most 5 mV | 2.24 mV | tt | extracted core | met |
+| Held error over a DC staircase | at most 5 mV | 2.55 mV | ff_hot | extracted core | met |
+| Offset sigma, 50 mismatch samples a corner | at most 2.5 mV | 1.57 mV | ff_hot | extracted core | met |
+| Offset sigma at typical | at most 2.5 mV | 1.54 mV | tt | extracted core | met |
+| Offset sigma predicted by the budget | at most 2.5 mV | 1.71 mV | tt | schematic | met |
+| Mismatch run over budget | 0.75 to 1.25 | 0.90 | tt | | met |
+| Settling to 0.1% after a full-scale step | at most 40 ns | 26.9 ns | ss_hot | extracted core | met |
+| THD at 1.09375 MHz, 64 samples | at least 60 dB | 79.4 dB | ff_hot | extracted core | met |
+| PSRR, worst of 20 mismatch samples | at least 40 dB | 62.3 dB | tt | extracted core | met |
+| Differential phase margin in hold | at least 60 deg | 78.6 deg | ff_hot | extracted core | met |
+| Differential phase margin of the drawn core (its own configuration) | at least 60 deg | 78.6 deg | ff_hot | extracted core | open, see below |
+| Common-mode start-up | at most 10 cycles | 6 cycles | ss_cold | extracted core | met |
+| Integrated output noise, a .noise estimate | at most 250 uV rms | 217 uV rms | tt | extracted core | met |
+| Power | at most 2.5 mW | 0.77 mW | tt | extracted core | met |
+| Model THD against the transistors | at most 3 dB | | | | model not built |
+| Model SNDR, 4096 samples (stretch) | at least 58 dB | | | | model not built |
+| Sequencer bench, reset test, flow | 0 faults, no negative slack | | | | sequencer not built |
 
-The whole `.ci/run` took 457 s on 8 cores (449 s of it in the spec rows). A whole-circuit transient runs at
-6.7 s of CPU per simulated microsecond: the thd deck at tt written by that run, run again alone under
-`/usr/bin/time`, took 49.3 s of CPU for 7.35 us.
-CI runs one ngspice thread a run, with the corners and mismatch samples in parallel.
+The project adds rows of its own, listed in the table below.
+
+| Row | Limit | Figure | Worst at | Netlist | Status |
+|---|---|---|---|---|---|
+| ADC switch open before the output short | at least 0.5 ns | 1.05 ns | ff_hot | schematic | met |
+| Common-mode start-up, sense capacitors 100 mV off | at most 10 cycles | 6 cycles | ss_cold | extracted core | met |
+| Common-mode phase margin in hold | at least 60 deg | 88.2 deg | ff_hot | extracted core | met |
+| Bias settled after en or the supply ramp | at most 300 ns | 265 ns | ss_hot | schematic bias, extracted core as load | met |
+| vcm moved by the start-up | at most 50 mV | 362 mV | ff_hot | extracted core | missed |
+| Largest voltage on a switch device over the supply | at most 1 | 1.0044 | ss_hot | schematic | missed |
+
+The drawn core is 145.3 um by 132.0 um (19,177 um2), clean in the kit's KLayout deck and in Magic's full rules,
+and matched by netgen. Both planted faults of this release are caught: the bias start-up enable wired to enb fails
+the bias row, and two swapped units of the input pair fail the project's own centroid test on the GDS.
+
+Three rows stay open, each in `signoff/pending` with its reason, which CI prints. The drawn core's own phase margin
+row is met, but signoff judges it only on the schematic while the other blocks of its bench are undrawn, so it is
+open for that tool reason and the differential phase margin row above, the same bench on the extracted core,
+stands in. vcm is pushed at start-up because the CMFB preset returns the OTA's start-up current imbalance through
+it. The switch's largest voltage exceeds the supply by 0.4% only because its control input rings below ground
+through the bench's 200 ohm drive.
+
+The whole `.ci/run` took 27 min 33 s on 8 cores, 1502 s of it in the rows of `signoff/thrum.toml` and 124 s in
+those of the drawn core. CI runs one ngspice thread a run, with the corners and mismatch samples in parallel.
+A whole-circuit transient with the extracted core runs at 19.1 s of CPU per simulated microsecond, inside the
+plan's 20 s: the thd deck at tt, run alone on one core through `signoff sim` on the cells of commit 04db6c5, took
+140.5 s of CPU for 7.35 us and gave the same 84.69 dB as the CI run.
 
 ## 3. Set-up
 
