@@ -113,6 +113,11 @@ def end(spec):
     return dict(spec, w=spec["w"] / spec["nf"] * DUMMY_FINGERS, nf=DUMMY_FINGERS)
 
 
+def dummy(spec, net):
+    """A dummy unit, every terminal on one net."""
+    return (spec, net, net, net, True, None)
+
+
 class Track:
     """A second-metal track, drawn once over the span that its cuts use."""
 
@@ -368,38 +373,38 @@ class Drawing:
 
 def source_units():
     drain = {"T": "tail", "P": "tp", "N": "tn"}
-    units = [(end(SOURCE), "vdd", "vdd", "vdd", True, None)]
+    units = [dummy(end(SOURCE), "vdd")]
     for letter in SOURCE_ROW:
         if letter == "D":
-            units.append((SOURCE, "vdd", "vdd", "vdd", True, None))
+            units.append(dummy(SOURCE, "vdd"))
         else:
             units.append((SOURCE, "vbp", "vdd", drain[letter], False, None))
-    return units + [(end(SOURCE), "vdd", "vdd", "vdd", True, None)]
+    return units + [dummy(end(SOURCE), "vdd")]
 
 
 def pair_units(pattern):
     """The inp units face up and the inn units down, so that each side's wiring mirrors the other's."""
     nets = {"A": ("inp", "fn", False), "B": ("inn", "fp", True)}
-    return [(end(PAIR), "tail", "tail", "tail", True, None)] + \
+    return [dummy(end(PAIR), "tail")] + \
         [(PAIR, nets[letter][0], "tail", nets[letter][1], False, nets[letter][2]) for letter in pattern] + \
-        [(end(PAIR), "tail", "tail", "tail", True, None)]
+        [dummy(end(PAIR), "tail")]
 
 
 def sink_units():
     """The fp units face up and the fn units down, as in the pair."""
-    units = [(end(SINK), "vss", "vss", "vss", True, None)]
+    units = [dummy(end(SINK), "vss")]
     for index, letter in enumerate(SINK_ROW):
         if letter == "D":
-            units.append((SINK, "vss", "vss", "vss", True, None))
+            units.append(dummy(SINK, "vss"))
         else:
             gate = "vcmfb_in" if index in SINK_FIFTH else "vbn"
             units.append((SINK, gate, "vss", "fp" if letter == "P" else "fn", False, letter == "N"))
-    return units + [(end(SINK), "vss", "vss", "vss", True, None)]
+    return units + [dummy(end(SINK), "vss")]
 
 
 def cascode_units(spec, gate, sources):
-    return [(end(spec), sources[0], sources[0], sources[0], True, None), (spec, gate, sources[0], "outp", False, None),
-            (spec, gate, sources[1], "outn", False, None), (end(spec), sources[1], sources[1], sources[1], True, None)]
+    return [dummy(end(spec), sources[0]), (spec, gate, sources[0], "outp", False, None),
+            (spec, gate, sources[1], "outn", False, None), dummy(end(spec), sources[1])]
 
 
 def width_of(units):
