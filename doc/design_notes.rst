@@ -230,6 +230,19 @@ sense and refresh capacitors, so the step between holds was still 0.6 to 1.1 mV 
 (cycle 12), and the worst sample needed two more. The bench's settling test (0.5 mV between holds) was kept, and
 its window now runs to cycle 15, one spare, which costs a fifth more time on every offset sample.
 
+1.19 Bias start-up bench
+------------------------
+
+Three faults of the first bias_startup deck were met and mended.
+
+1. A control variable named ``run`` read the node v(run) after the transient, so the loop over the two passes
+   never ended. The variable is now ``pass``.
+2. ``meas ... when ... cross=last`` failed with "out of interval" where its window started less than one time step
+   before the crossing. The window now starts 50 ns early, and the error is forced above the band before the case
+   starts, so a net that is already settled crosses it exactly at the start.
+3. A message beginning "error:" makes signoff void the run as an ngspice error, so a bias that never started gave
+   a crash instead of a figure. The deck now words that case otherwise and prints the whole 1 us window.
+
 2. Block benches
 ================
 
