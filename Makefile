@@ -19,7 +19,7 @@ WHOLE          := function loop
 comma := ,
 space := $(subst ,, )
 
-.PHONY: sim test pytest signoff layout plot blocks crossings clean
+.PHONY: sim test pytest signoff layout plot plots blocks crossings clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -40,6 +40,11 @@ layout:
 
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/thrum_core.gds doc/thrum_core.png
+
+# datasheet curves from the last whole sign-off run of signoff/thrum.toml
+plots:
+	env PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/thrum/spec doc/plots \
+	  --source "signoff run on commit $(REVISION)"
 
 # ------------------------------------------------------------------
 # Tests and sign-off

@@ -263,6 +263,11 @@ let ti = {$current_run}.ti
 let loop = (tv * ti - 1) / (tv + ti + 2)
 alter @itc[acmag] = 0
 
+* loop gain for the datasheet's plot
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+wrdata loop_gain.txt loop_db loop_deg
+
 * ------------------------------------------------------------------
 * Margins at the first fall through 0 dB
 * ------------------------------------------------------------------

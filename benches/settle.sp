@@ -79,5 +79,9 @@ end
 
 let t_settle_ns = (tlast - tedge) * 1e9
 echo "t_settle_ns = $&t_settle_ns"
+
+* step for the datasheet's plot
+let step_error = adcdiff - final
+wrdata step.txt adcdiff step_error
 .endc
 .end
