@@ -19,7 +19,7 @@ WHOLE          := function loop
 comma := ,
 space := $(subst ,, )
 
-.PHONY: sim test pytest signoff layout plot plots blocks crossings clean
+.PHONY: sim test pytest signoff layout plot datasheet blocks crossings clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -41,10 +41,14 @@ layout:
 plot: layout
 	$(KLAYOUT_PYTHON) layout/plot_core.py build/gds/thrum_core.gds doc/thrum_core.png
 
-# datasheet curves from the last whole sign-off run of signoff/thrum.toml
-plots:
+# curves and tables from the last whole sign-off run of each configuration
+datasheet:
 	env PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/thrum/spec doc/plots \
 	  --source "signoff run on commit $(REVISION)"
+	@for name in thrum thrum_core; do \
+	  $(PYTHON) doc/characteristics.py signoff/$$name.toml build/signoff/$$name \
+	    doc/tables/characteristics/$$name.rst --source "signoff run on commit $(REVISION)" || exit 1; \
+	done
 
 # ------------------------------------------------------------------
 # Tests and sign-off
