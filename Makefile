@@ -19,7 +19,7 @@ WHOLE          := function loop
 comma := ,
 space := $(subst ,, )
 
-.PHONY: sim test pytest signoff layout plot blocks crossings clean
+.PHONY: sim test pytest signoff layout plot blocks crossings logic clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -73,6 +73,12 @@ crossings: layout
 	$(PYTHON) doc/tables.py build/crossings/blocks/spec $(CROSSING) doc/tables/crossings \
 	  --source "make crossings on commit $(REVISION)"
 	-$(SIGNOFF) sim benches/crossings.toml $(WHOLE) --corner $(CROSSING) --out build/crossings/whole
+
+# ------------------------------------------------------------------
+# Sequencer
+# ------------------------------------------------------------------
+logic:
+	$(PYTHON) -m thrum.logic --out build/logic
 
 clean:
 	rm -rf build
