@@ -19,7 +19,7 @@ WHOLE          := function loop
 comma := ,
 space := $(subst ,, )
 
-.PHONY: sim test pytest signoff layout plot blocks crossings logic clean
+.PHONY: sim test pytest signoff layout plot blocks crossings logic flow clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -79,6 +79,9 @@ crossings: layout
 # ------------------------------------------------------------------
 logic:
 	$(PYTHON) -m thrum.logic --out build/logic
+
+flow:
+	flow/run.sh build/flow
 
 clean:
 	rm -rf build
