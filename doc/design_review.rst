@@ -89,7 +89,7 @@ whose cover is not built yet says so.
      - An asynchronous en, and en low not clearing run and ready.
      - minor
      - Two-flop synchroniser, and en low clears the count, run and ready.
-     - The logic bench. The sequencer is not built yet.
+     - The logic bench (self-checking, with enable toggled at random between clock edges and the clock stopped while enable falls), the reset test in Icarus, and the planted fault seq_run_early.
    * - R-1
      - thrum_th exports no phase, so the ADC switch can open after p1 shorts the outputs and lose a third of the sample, while every bench reads its capacitor before the switch opens.
      - serious
