@@ -243,6 +243,15 @@ Three faults of the first bias_startup deck were met and mended.
 3. A message beginning "error:" makes signoff void the run as an ngspice error, so a bias that never started gave
    a crash instead of a figure. The deck now words that case otherwise and prints the whole 1 us window.
 
+1.20 Flow without a clock target
+--------------------------------
+
+The first constraint file of the sequencer's flow set its period with ``set period``. The stock flow reads the
+period only from a variable named ``clk_period`` or a literal ``-period``, so its clock_period.txt came out empty
+and synthesis ran without a clock target. The variable is now ``clk_period`` and flow/config.mk sets
+ABC_CLOCK_PERIOD_IN_PS. The slack at both corners was the same before and after, because the 100 ns period is far
+from any path of the sequencer.
+
 2. Block benches
 ================
 
