@@ -349,3 +349,23 @@ mismatch runs use the same seeds on different netlists, and their samples need n
 the project keeps at least 4 dB of THD margin (64 dB), the THD is 80.9 dB on the schematic and 81.9 dB on the
 extracted core.
 
+
+5. THD against the simulator's tolerance
+========================================
+
+The thd deck was rerun outside CI through ``signoff sim`` on copies of signoff/thrum.toml whose only change was
+the reltol option, on the cells of commit c9a3778 with the extracted core. The table below gives the THD and the
+CPU time of each run. The reltol 1e-4 figures are those of the CI run of commit 04db6c5, whose cells are the same.
+
+========== ============== ============== ==============
+Corner     reltol 1e-4    reltol 1e-5    reltol 1e-6
+========== ============== ============== ==============
+tt         84.69 dB       82.32 dB       81.97 dB
+ss_cold    80.47 dB       80.34 dB       not run
+ff_hot     79.41 dB       80.59 dB       not run
+tt CPU     141 s          259 s          468 s
+========== ============== ============== ==============
+
+At tt the CI's tolerance reads 2.7 dB high, while 1e-5 lies within 0.4 dB of 1e-6. The model is therefore
+compared with the deck at reltol 1e-5, which its own bench runs. The THD rows of CI stay at 1e-4, where every
+corner keeps more than 19 dB of margin to the specification's 60 dB.
