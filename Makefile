@@ -19,7 +19,7 @@ WHOLE          := function loop
 comma := ,
 space := $(subst ,, )
 
-.PHONY: sim test pytest signoff layout plot blocks crossings clean
+.PHONY: sim test pytest signoff layout plot blocks crossings linearity clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -73,6 +73,14 @@ crossings: layout
 	$(PYTHON) doc/tables.py build/crossings/blocks/spec $(CROSSING) doc/tables/crossings \
 	  --source "make crossings on commit $(REVISION)"
 	-$(SIGNOFF) sim benches/crossings.toml $(WHOLE) --corner $(CROSSING) --out build/crossings/whole
+
+# ------------------------------------------------------------------
+# Model linearity at typical
+# ------------------------------------------------------------------
+# the bench runs its own block simulations and prints the ramp's INL in
+# LSB of 10 bits and the 4096-sample spectrum
+linearity: layout
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt -j 2 --out build/linearity
 
 clean:
 	rm -rf build
