@@ -402,7 +402,7 @@ def ota_deck(title, header, netlist, feedback_load, levels=OTA_LEVELS):
         f"vop   vop   0      {VCM}",
         f"von   von   0      {VCM}",
         "",
-        "* hold load: ADC capacitor, the series Cs seen through the OTA input, wiring",
+        "* hold load: ADC capacitor, Cs and its bottom plate, wiring",
         f"xadcp outp  0      {ADC_MIM}",
         f"xadcn outn  0      {ADC_MIM}",
         f"cfbp  outp  0      {feedback_load:.6g}",
@@ -665,8 +665,11 @@ def block_parameters(settings, timeout):
     offset = budget.run_corner(settings, timeout=timeout)
     cells = spice.read_netlist(netlist)
     bottom = budget.capacitance_on(cells, budget.HOLD_CELL, ("bp", "bn"))
-    track_capacitance = offset.cs + sum(bottom.values()) / len(bottom)
-    feedback_load = offset.cs * (1 - offset.beta)
+    bottom_plate = sum(bottom.values()) / len(bottom)
+    track_capacitance = offset.cs + bottom_plate
+
+    # in hold the output carries the bottom plate and Cs in series with the OTA input
+    feedback_load = offset.cs * (1 - offset.beta) + bottom_plate
 
     # switch
     deck = folder / "model_switch.sp"
