@@ -19,7 +19,7 @@ WHOLE          := function loop
 comma := ,
 space := $(subst ,, )
 
-.PHONY: sim test pytest signoff layout plot datasheet blocks crossings logic flow clean
+.PHONY: sim test pytest signoff layout plot datasheet blocks crossings logic flow linearity clean
 
 # ------------------------------------------------------------------
 # Main job
@@ -91,6 +91,14 @@ logic:
 
 flow:
 	flow/run.sh build/flow
+
+# ------------------------------------------------------------------
+# Model linearity at typical
+# ------------------------------------------------------------------
+# the bench runs its own block simulations and prints the ramp's INL in
+# LSB of 10 bits and the 4096-sample spectrum
+linearity: layout
+	$(SIGNOFF) sim $(CONFIG) linearity --corner tt -j 2 --out build/linearity
 
 clean:
 	rm -rf build
