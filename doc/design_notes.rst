@@ -252,6 +252,46 @@ and synthesis ran without a clock target. The variable is now ``clk_period`` and
 ABC_CLOCK_PERIOD_IN_PS. The slack at both corners was the same before and after, because the 100 ns period is far
 from any path of the sequencer.
 
+1.21 Start-up bench with the co-simulated sequencer
+---------------------------------------------------
+
+The start-up bench first ran its two starts (normal, then the sense capacitors 100 mV off) as two transients
+separated by ``alterparam`` and ``reset``. With the sequencer in Icarus through d_cosim, the second transient
+cannot restart the logic: libvvp refuses to run a finished simulation again, d_cosim then sees no inputs, and
+ngspice waits at 0% CPU. The bench now runs both starts in one transient with two fixtures driven by the same
+sequencer, and the offset fixture's vcm steps from 0.9 V to 0.8 V with the co-simulated run. d_cosim also waits
+forever on a missing .vvp, so the deck builds the sequencer into its own run folder first and stops on a failed
+build. ngspice lowers trtol from 7 to 1 when XSPICE devices are present, which cost half as much time again for
+the same figures at tt (5 cycles, 289.27 mV against 289.20 mV), so the deck sets xtrtol to 7.
+
+1.22 Model THD far above the transistors
+----------------------------------------
+
+The first model held only the tracking, the OTA's gain over the swing and the settling, and read 100.8 dB at tt
+against 82.32 dB from the transistors at reltol 1e-5. A diagnostic rerun of the THD deck with inner nodes saved
+split the third-order error by stage: 3.9e-6 in sampling, -3.8e-5 in the hold charge, -1.5e-4 in the OTA and
+-1.03e-3 in the step that the ADC switch leaves on its capacitor as it opens. A block bench of the ADC switch with
+ideal 0.2 ns control edges gave a third-order term of the wrong sign (+3e-4 to +4.6e-4). Driven by thrum_phase
+itself, behind the OTA's closed-loop output impedance, it gave -1.06e-3. With that block, and the bottom-plate
+parasitic counted in the hold load, the model reads 82.315 dB against 82.319 dB. The term moves by about 2 dB
+over the plausible range of the source impedance that it is measured behind (400 ohm to 2.4 kohm, 0.35 to
+0.5 pF), so the close agreement is partly chance.
+
+1.23 Planted circuit fault for the model
+----------------------------------------
+
+A boost capacitor drawn at a tenth of its area was the first candidate. At tt it moved the model to 75.95 dB and
+the transistors to 70.24 dB, both above the 60 dB limit, so the model's THD row does not catch it. It stays in
+as the fault boost_cap_small, listed as a miss. Its model figure also departs from the transistors by 5.7 dB,
+because the model's static on-resistance does not see the gate lag behind the input during track. Other slips
+were run through the model bench at tt on scratch copies: a boost capacitor at a hundredth and a bias mirror at
+a tenth of its width stopped the model's own block checks, a cascode bias resistor at a tenth of its length
+stopped the whole-circuit alive check, a main switch at a tenth of its width read 91.9 dB (the ADC switch's
+injection shrinks with it) and at ten times its length stopped the alive check, and cascode bias resistors at
+13 and 21 um in place of 31 um read 81.1 to 82.6 dB. The planted fault is a boost capacitor whose bottom plate is
+wired to vss (boost_bottom_grounded). The switch is then no longer bootstrapped, its on-resistance runs from
+117 ohm to 5.7 kohm over the input range, and the model reads 51.26 dB against 44.14 dB on the transistors.
+
 2. Block benches
 ================
 
