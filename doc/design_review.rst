@@ -128,8 +128,8 @@ whose cover is not built yet says so.
    * - R-8
      - The THD of the whole circuit sits within 0.7 dB of its converged value at reltol 1e-4, near the simulator's accuracy for distortion.
      - minor
-     - The model is to be compared with a THD figure shown to have converged.
-     - The model's agreement row. The model is not built yet.
+     - The model is compared with the THD deck at reltol 1e-5, which read within 0.4 dB of 1e-6 at tt while 1e-4 read 2.7 dB high (design notes, section 5). The datasheet gives the tolerance of each THD figure.
+     - The model's agreement row (model_thd_agreement at tt), whose bench runs the whole-circuit THD deck at reltol 1e-5.
    * - R-9
      - thrum_bootsw has 129 to 138 ohm at ss_hot against 80 to 90 ohm elsewhere, so the switches in the hold loop are half as strong again there.
      - minor
