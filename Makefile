@@ -12,7 +12,7 @@ CORNERS        := tt ss_cold ss_hot ff_hot
 CROSSING       := ff_hot_low_vdd,ss_cold_rc_low,tt_rc_high,tt_rc_low
 
 # whole-circuit benches at typical; offset and PSRR without mismatch here
-MAIN           := function settle thd power startup offset budget
+MAIN           := function settle thd power startup offset budget model logic
 BLOCKS         := switch_ron phase_timing ota_op ota_gain
 WHOLE          := function loop
 
