@@ -23,6 +23,13 @@ NETLISTS = {
 }
 EXTRACTED = "extracted core"
 
+# benches that run once, whatever the corner label
+PLACES = {
+    "logic": "no corner",
+    "flow":  "slow and fast, one at a time",
+}
+SCHEMATIC_ONLY = ".schematic"
+
 
 class TableError(RuntimeError):
     pass
@@ -156,16 +163,25 @@ def table(config, folder, source, pending_path):
     ]
     for row in rows(config):
         value = figures.get(row["name"])
+        verdict = state(row, value, status.get(row["name"]), pending)
+        # a row that signoff holds only on the schematic keeps its figure
+        # under a second name
+        if value is None and row["name"] + SCHEMATIC_ONLY in figures:
+            value = figures[row["name"] + SCHEMATIC_ONLY]
+            verdict = "judged on the schematic only"
+            if row["name"] in pending:
+                verdict += ", listed open"
         bench = row["figure"].split(".")[0]
         name = row["name"] if row["locked"] else f"{row['name']} (own)"
+        place = PLACES.get(bench) or worst_place(row["name"], value, found) if value is not None else ""
         lines += [
             f"   * - {name}",
             f"     - {row['about']}",
             f"     - {limit_text(row)}",
             f"     - {figure_text(value, row['unit']) if value is not None else ''}",
-            f"     - {worst_place(row['name'], value, found) if value is not None else ''}",
+            f"     - {place}",
             f"     - {NETLISTS.get(bench, EXTRACTED)}",
-            f"     - {state(row, value, status.get(row['name']), pending)}",
+            f"     - {verdict}",
         ]
     return "\n".join(lines) + "\n"
 

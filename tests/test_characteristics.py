@@ -46,6 +46,20 @@ figure = "model.thd_error_db"
 max    = 3
 unit   = "dB"
 about  = "model against transistors"
+
+[[spec]]
+name   = "slack"
+figure = "flow.setup_slack_ns"
+min    = 0
+unit   = "ns"
+about  = "setup slack"
+
+[[spec]]
+name   = "margin"
+figure = "loop.pm_deg"
+min    = 60
+unit   = "deg"
+about  = "phase margin"
 """
 
 
@@ -59,9 +73,11 @@ def run(tmp_path):
     (folder / "spec").mkdir(parents=True)
     report = {"checks": {"spec": {
         "figures": {"spec.thd": {"value": 79.4}, "spec.noise": {"value": 216.6},
-                    "spec.stress": {"value": 1.0044}},
+                    "spec.stress": {"value": 1.0044}, "spec.slack": {"value": 77.86},
+                    "spec.margin.schematic": {"value": 78.57}},
         "items": [{"name": "thd", "status": "pass"}, {"name": "noise", "status": "pass"},
-                  {"name": "stress", "status": "fail"}, {"name": "agreement", "status": "fail"}],
+                  {"name": "stress", "status": "fail"}, {"name": "agreement", "status": "fail"},
+                  {"name": "slack", "status": "pass"}, {"name": "margin", "status": "fail"}],
     }}}
     (folder / "report.json").write_text(json.dumps(report))
     (folder / "spec" / "values.csv").write_text(
@@ -71,9 +87,13 @@ def run(tmp_path):
         "thd,ss_cold,80.5,dB,schematic\n"
         "noise,tt,216.6,uV rms,schematic\n"
         "stress,ss_hot,1.0044,,schematic\n"
-        "stress,tt,1.0036,,schematic\n")
+        "stress,tt,1.0036,,schematic\n"
+        "slack,tt,77.86,ns,schematic\n"
+        "margin,tt,79.77,deg,schematic\n"
+        "margin,ff_hot,78.57,deg,schematic\n")
     pending = tmp_path / "pending"
-    pending.write_text("thrum:spec:stress  over by 0.4%\nthrum:spec:agreement  not built\n")
+    pending.write_text("thrum:spec:stress  over by 0.4%\nthrum:spec:agreement  not built\n"
+                       "thrum:spec:margin  judged on the schematic\n")
     return config, folder, pending
 
 
@@ -113,3 +133,12 @@ def test_missing_or_garbled_inputs_fail(run, tmp_path):
     (folder / "report.json").write_text("{\"checks\": {}}")
     with pytest.raises(characteristics.TableError):
         characteristics.table(config, folder, "test run", pending)
+
+
+def test_schematic_only_figure_and_flow_place(run):
+    config, folder, pending = run
+    text = characteristics.table(config, folder, "test run", pending)
+    margin = cells(text, "margin (own)")
+    assert margin[2:6] == ["78.57 deg", "ff_hot", "extracted core", "judged on the schematic only, listed open"]
+    slack = cells(text, "slack (own)")
+    assert slack[2:6] == ["77.86 ns", "slow and fast, one at a time", "routed netlist", "met"]

@@ -26,6 +26,11 @@ drawn, by `layout/thrum_core.py`, and every whole-circuit bench simulates its ex
    vcm, vcmi -----> decoupled on chip, to the CMFB and the top-plate switches
 ```
 
+The sequencer `rtl/thrum_seq.sv` sits beside thrum_th and drives its en and run from the chip's asynchronous
+enable: en two clock edges after enable, through a synchroniser, run 4 cycles later and ready 12 cycles after
+run. enable low clears all three at once. A Python model (`thrum/model.py`) rebuilds the held samples from block
+simulations at the same corner.
+
 thrum_core brings the CMFB output (vcmfb) and the sinks' control gate (vcmfb_in) out as two ports, which
 thrum_th joins, so that a testbench can break the common-mode loop between them.
 
@@ -45,12 +50,13 @@ thrum_th is the whole track-and-hold. Its ports are listed in the table below.
 
 ## 2. Results
 
-Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit 04db6c5. The
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit f88ed3a. The
 whole-circuit benches simulate the extracted core (thrum_core, drawn) with the other blocks as schematics, which
-signoff reports as "met on the schematic" because not every block is drawn. The block benches and the budget run on
-schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V, 85 C,
-passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Each figure is the worst over its corners or mismatch
-samples.
+signoff reports as "met on the schematic" because not every block is drawn. The block benches and the budget run
+on schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V,
+85 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Each figure is the worst over its corners or
+mismatch samples. The datasheet (`doc/datasheet.rst`) lists every row with its condition, and adds the curves,
+the offset budget, the timing, the drawn core and the model.
 
 The table gives the specification's rows.
 
@@ -63,16 +69,20 @@ The table gives the specification's rows.
 | Offset sigma predicted by the budget | at most 2.5 mV | 1.71 mV | tt | schematic | met |
 | Mismatch run over budget | 0.75 to 1.25 | 0.90 | tt | | met |
 | Settling to 0.1% after a full-scale step | at most 40 ns | 26.9 ns | ss_hot | extracted core | met |
-| THD at 1.09375 MHz, 64 samples | at least 60 dB | 79.4 dB | ff_hot | extracted core | met |
+| THD at 1.09375 MHz, 64 samples, reltol 1e-4 | at least 60 dB | 79.4 dB | ff_hot | extracted core | met |
 | PSRR, worst of 20 mismatch samples | at least 40 dB | 62.3 dB | tt | extracted core | met |
 | Differential phase margin in hold | at least 60 deg | 78.6 deg | ff_hot | extracted core | met |
 | Differential phase margin of the drawn core (its own configuration) | at least 60 deg | 78.6 deg | ff_hot | extracted core | open, see below |
 | Common-mode start-up | at most 10 cycles | 6 cycles | ss_cold | extracted core | met |
 | Integrated output noise, a .noise estimate | at most 250 uV rms | 217 uV rms | tt | extracted core | met |
 | Power | at most 2.5 mW | 0.77 mW | tt | extracted core | met |
-| Model THD against the transistors | at most 3 dB | | | | model not built |
-| Model SNDR, 4096 samples (stretch) | at least 58 dB | | | | model not built |
-| Sequencer bench, reset test, flow | 0 faults, no negative slack | | | | sequencer not built |
+| Model THD against the transistors (reltol 1e-5) | at most 3 dB | 0.004 dB (82.32 against 82.32 dB) | tt | model, extracted core | met |
+| Model SNDR, 4096 samples (stretch) | at least 58 dB | 61.95 dB | ff_hot | model | met |
+| Sequencer against its reference model | 0 mismatches | 0 | | RTL in Icarus | met |
+| Unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
+| Routing violations of the sequencer | 0 | 0 | | stock OpenROAD flow | met |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 77.86 ns | slow | routed netlist | met |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.17 ns | fast | routed netlist | met |
 
 The project adds rows of its own, listed in the table below.
 
@@ -84,31 +94,50 @@ The project adds rows of its own, listed in the table below.
 | Bias settled after en or the supply ramp | at most 300 ns | 265 ns | ss_hot | schematic bias, extracted core as load | met |
 | vcm moved by the start-up | at most 50 mV | 362 mV | ff_hot | extracted core | missed |
 | Largest voltage on a switch device over the supply | at most 1 | 1.0044 | ss_hot | schematic | missed |
+| Model THD | at least 60 dB | 82.3 dB | tt | model | met |
 
 The drawn core is 145.3 um by 132.0 um (19,177 um2), clean in the kit's KLayout deck and in Magic's full rules,
-and matched by netgen. Both planted faults of this release are caught: the bias start-up enable wired to enb fails
-the bias row, and two swapped units of the input pair fail the project's own centroid test on the GDS.
+and matched by netgen. Four planted faults are caught: the bias start-up enable wired to enb fails the bias row,
+two swapped units of the input pair fail the project's own centroid test on the GDS, the boost capacitor's bottom
+plate wired to vss fails the model's THD row, and run released one cycle early fails the sequencer's bench. A
+fifth planted case, the boost capacitor drawn at a tenth of its area, is not caught, because the THD stays above
+60 dB on the model and on the transistors, and it is listed as a miss.
 
-Three rows stay open, each in `signoff/pending` with its reason, which CI prints. The drawn core's own phase margin
-row is met, but signoff judges it only on the schematic while the other blocks of its bench are undrawn, so it is
-open for that tool reason and the differential phase margin row above, the same bench on the extracted core,
-stands in. vcm is pushed at start-up because the CMFB preset returns the OTA's start-up current imbalance through
-it. The switch's largest voltage exceeds the supply by 0.4% only because its control input rings below ground
-through the bench's 200 ohm drive.
+Three rows stay open, each in `signoff/pending` with its reason, which CI prints. The drawn core's own phase
+margin row is met, but signoff judges it only on the schematic while the other blocks of its bench are undrawn, so
+it is open for that tool reason and the differential phase margin row above, the same bench on the extracted
+core, stands in. vcm is pushed at start-up because the CMFB preset returns the OTA's start-up current imbalance
+through it. The switch's largest voltage exceeds the supply by 0.4% only because its control input rings below
+ground through the bench's 200 ohm drive. The missed planted case and the CI time (below) are listed there
+too.
 
-The whole `.ci/run` took 27 min 33 s on 8 cores, 1502 s of it in the rows of `signoff/thrum.toml` and 124 s in
-those of the drawn core. CI runs one ngspice thread a run, with the corners and mismatch samples in parallel.
+The THD rows run at reltol 1e-4, which at tt reads 2.4 dB above reltol 1e-5 and 2.7 dB above 1e-6. The model is compared with the same deck at
+reltol 1e-5, within 0.4 dB of its converged value (design notes, section 5).
+
+The start-up bench drives en and run from the sequencer through ngspice's d_cosim with Icarus. The function,
+offset, power, psrr, settle and thd benches keep the emulated timing (en at 5 ns, run at 425 ns), and the loop
+and noise benches raise en at 5 ns and run at 225 ns. Among the block benches, phase_timing drives run from a
+source, bias_startup toggles en and holds run low, and ota_op and ota_gain tie en high.
+
+The whole `.ci/run` took 35 min 32 s on 8 cores (225 CPU minutes), over the project's aim of 30 minutes. The
+rows of `signoff/thrum.toml` took 27.9 min, its four planted faults 5.4 min and the drawn core's configuration
+about 2 min. The model bench at tt takes 335 s on one core, 280 s of them in the whole-circuit THD deck at reltol
+1e-5. It runs last among the rows, alone for its last 2.5 min, and again in each of the two faults aimed at the
+model's THD row, which set the length of the fault stage. The CI time is listed in `signoff/pending`.
 A whole-circuit transient with the extracted core runs at 19.1 s of CPU per simulated microsecond, inside the
 plan's 20 s: the thd deck at tt, run alone on one core through `signoff sim` on the cells of commit 04db6c5, took
-140.5 s of CPU for 7.35 us and gave the same 84.69 dB as the CI run.
+140.5 s of CPU for 7.35 us.
 
 ## 3. Set-up
 
-The project needs ngspice, Magic, netgen, KLayout with its Python module, the SKY130 kit under `PDK_ROOT`,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off tool. Only a run that ends in
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`.
+The project needs ngspice (with XSPICE and d_cosim), Magic, netgen, KLayout with its Python module, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts in `FLOW_HOME`, the SKY130 kit under `PDK_ROOT`, Python 3
+with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off tool. Every tool that the specification
+names was served, so none was replaced. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item is listed in `signoff/pending`.
 
-The main job draws the core and simulates the whole circuit at typical, then prints its table of results:
+The main job draws the core and simulates the whole circuit, the model and the sequencer at typical, then prints
+its table of results:
 
 ```
 make sim
@@ -129,6 +158,10 @@ Other targets are listed in the table below. CI runs `.ci/run`, which installs w
 | `make plot` | redraws `doc/thrum_core.png` from the layout |
 | `make blocks` | block benches at the four corners, and their tables in `doc/tables/blocks` |
 | `make crossings` | block benches at the crossings of the specification's ranges, and their tables in `doc/tables/crossings` |
+| `make linearity` | the model's full-scale ramp (INL in LSB of 10 bits) and its 4096-sample spectrum at tt |
+| `make logic` | the sequencer's testbench and reset test in Icarus |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its slack at the slow and fast corners |
+| `make datasheet` | the datasheet's curves (`doc/plots`) and tables (`doc/tables/characteristics`) from the last `signoff run` |
 
 ## 4. Files
 
@@ -136,8 +169,9 @@ Other targets are listed in the table below. CI runs `.ci/run`, which installs w
 |---|---|
 | `cells/` | one block a file, the parents thrum_core and thrum_th |
 | `layout/` | klayout.db script of the drawn core and its picture |
-| `benches/` | ngspice testbenches, their post scripts, the shared fixture and the crossing corners |
-| `thrum/` | offset budget, offset, spectrum and alive measurements |
+| `benches/` | ngspice testbenches, their post scripts, the shared fixture, the sequencer's d_cosim wrapper and the crossing corners |
+| `thrum/` | offset budget, model, offset, spectrum and alive measurements, and the readers of the logic and flow runs |
+| `rtl/`, `tb/`, `flow/` | the sequencer, its testbench and reset test, and its OpenROAD flow script |
 | `tests/` | pytest, with the project's own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | configurations, the locked limits and the pending list |
-| `doc/` | design review, design notes, their generated tables and the picture of the core |
+| `doc/` | datasheet, design review, design notes, their generated tables and plots, and the picture of the core |
