@@ -169,6 +169,17 @@ The current balance during start-up cannot be held within about 25 uA a side fro
 return path of the outputs' common-mode current while run is low (the preset in thrum_cmfb) is the place for a
 fix, and the row stays open until then.
 
+A seventh mend, in the preset itself, was run once the rest of the specification was built, on the schematic
+core through the start-up bench with the co-simulated sequencer (signoff sim --schematic on commit d943da8 with
+the change in a scratch copy). The four output preset switches were made weak (0.42/4 um in place of 2/0.15 and
+2/0.35 um), so that they limit the current that reaches vcm. vcm then moved by 19.1, 13.1, 13.6 and 24.7 mV (tt,
+ss_cold, ss_hot, ff_hot). The weak switches no longer hold the outputs at vcm against the OTA's residual imbalance,
+however, so the first held common mode after run sat 0.28 to 0.56 V high and took 7 to 8 cycles to settle, against
+5 to 6 today and the limit of 10. That undoes the preset's purpose (DR-5), would move every bench that starts
+sampling a few cycles after run, and changes the drawn core, so it was not adopted. A preset that limits the
+current only while the bias starts, or that keeps a continuous common-mode loop while run is low, is the next
+thing to try.
+
 1.16 Drawn core
 ---------------
 
