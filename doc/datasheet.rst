@@ -360,16 +360,16 @@ table below.
      - thrum_bootsw, Ron at 13 input levels
    * - hold
      - v_s = v_o + (1 / beta) integral of dv / A(v) from 0 to v_o
-     - thrum_ota, gain at 13 output levels, beta from the operating point
+     - thrum_core (drawn), gain at 13 output levels, beta from the budget's operating point
    * - ADC switch opening
      - cubic fit of the step left on the ADC capacitor against the level
      - thrum_bootsw driven by thrum_phase behind the OTA's output impedance
    * - settling
      - slew at SR to the linear range, then exp(-t / tau), tau = 1 / (2 pi f_u beta)
-     - thrum_ota slew and unity-gain frequency, hold width from thrum_phase
+     - thrum_core slew and unity-gain frequency, hold width from thrum_phase
    * - noise
      - 2kT / (beta Cs), the OTA's .noise in hold, and 2kT / C_adc
-     - .noise of thrum_ota
+     - .noise of thrum_core in hold
    * - supply and offset
      - supply gain times the ripple, offset sigma from the budget
      - AC run on vdd, budget operating point
