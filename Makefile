@@ -58,11 +58,21 @@ test: layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, because the drawn core's few runs
+# fill the cores that the main configuration leaves idle near its end
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@status=0; runs=""; \
+	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config > build/signoff-$$name.log 2>&1 & runs="$$runs $$!:$$name"; \
+	done; \
+	for run in $$runs; do \
+	  wait $${run%%:*} || status=1; \
+	  cat build/signoff-$${run#*:}.log; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------
 # Block benches, recorded in the design notes

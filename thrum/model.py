@@ -8,6 +8,7 @@ import json
 import math
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
@@ -804,7 +805,8 @@ def main(argv=None):
         description="Track-and-hold model from block simulations at one corner, "
                     "against the transistors' THD")
     parser.add_argument("--compare-at", default="tt", metavar="CORNER",
-                        help="corner at which the whole-circuit THD deck runs (default tt)")
+                        help="corner at which the whole-circuit THD deck runs (default tt), "
+                             "or none for the block simulations alone")
     parser.add_argument("--linearity", action="store_true",
                         help="print the ramp and the long spectrum instead")
     parser.add_argument("--timeout", type=float, default=1800.0,
@@ -815,23 +817,29 @@ def main(argv=None):
         settings = environment()
         folder = Path(settings["SIGNOFF_DIR"])
         folder.mkdir(parents=True, exist_ok=True)
-        parameters = block_parameters(settings, args.timeout)
-        parameters.save(folder / "parameters.json")
+        comparing = not args.linearity and settings["SIGNOFF_CORNER"] == args.compare_at
 
-        if args.linearity:
-            rows = linearity(parameters)
-        else:
-            rows = figures(parameters)
-            if settings["SIGNOFF_CORNER"] == args.compare_at:
+        # The whole-circuit deck needs no block parameter, so it runs beside
+        # the block simulations to keep the bench as short as its longest run.
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            if comparing:
                 title = (f"thrum model THD deck, corner {settings['SIGNOFF_CORNER']}, "
                          f"reltol {THD_RELTOL:g}")
-                transistors = transistor_thd(folder, title, settings["SIGNOFF_HEADER"],
-                                             settings["SIGNOFF_NETLIST"], args.timeout)
-                model = dict(rows)["thd_db"]
-                rows += [("thd_transistors_db", transistors),
-                         ("thd_error_db", abs(model - transistors))]
+                transistors = pool.submit(transistor_thd, folder, title, settings["SIGNOFF_HEADER"],
+                                          settings["SIGNOFF_NETLIST"], args.timeout)
+            parameters = block_parameters(settings, args.timeout)
+            parameters.save(folder / "parameters.json")
+
+            if args.linearity:
+                rows = linearity(parameters)
             else:
-                print(f"note: the transistors' THD is compared at {args.compare_at} only")
+                rows = figures(parameters)
+                if comparing:
+                    model = dict(rows)["thd_db"]
+                    rows += [("thd_transistors_db", transistors.result()),
+                             ("thd_error_db", abs(model - transistors.result()))]
+                elif args.compare_at != "none":
+                    print(f"note: the transistors' THD is compared at {args.compare_at} only")
     except (ModelError, budget.BudgetError, DeadCircuit, spice.SpiceError,
             spectrum.SpectrumError, OSError, ValueError) as error:
         # signoff reads every name=value pair it is given as a figure
