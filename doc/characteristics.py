@@ -18,6 +18,7 @@ NETLISTS = {
     "ota_op":       "schematic",
     "ota_gain":     "schematic",
     "model":        "model",
+    "model_blocks": "model",
     "logic":        "RTL in Icarus",
     "flow":         "routed netlist",
 }

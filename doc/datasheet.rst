@@ -156,7 +156,7 @@ the passives low, typical with the passives high and low). The design notes reco
 4. Electrical characteristics
 =============================
 
-Every figure in this section comes from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit f88ed3a.
+Every figure in this section comes from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit e7675a0.
 The whole-circuit benches simulate the extracted core with the other blocks as schematics, which signoff reports
 as "met on the schematic" because not every block is drawn. The block benches and the budget run on schematics,
 and the model rows come from the Python model of section 8. Each row is judged at the four corners of section 3
@@ -177,8 +177,7 @@ it. The largest voltage on a switch device exceeds the supply by 0.4%, because t
 below ground through the testbench's 200 ohm drive. The drawn core's own phase margin row is met on the extracted
 core, but signoff judges that configuration only on the schematic while the other blocks of its bench are
 undrawn, so the same bench in the main configuration stands in for it. The planted case boost_cap_small is also
-listed as a miss of the model's THD row (section 8), and the CI time of 35.5 minutes is listed against the
-project's aim of 30.
+listed as a miss of the model's THD row (section 8).
 
 The main curves of the same run, all at tt, are shown below: the spectrum of the 64 held samples of the THD
 bench, the settling of a full-scale step in hold, the offsets of the 50 mismatch samples against the budget's
@@ -453,7 +452,8 @@ are given in the table below. The transistors' THD is compared at tt only.
 without noise) and an SFDR of 80.7 dB.
 
 The planted fault boost_bottom_grounded wires the boost capacitor's bottom plate to vss, so the switches are no
-longer bootstrapped. The model then reads 51.3 dB and fails its THD row. A boost capacitor at a tenth of its area
+longer bootstrapped. The model then reads 51.3 dB and fails its THD row on the block simulations alone
+(model_blocks_thd), the short bench that the circuit faults are aimed at. A boost capacitor at a tenth of its area
 (boost_cap_small) is not caught: the model reads 76.0 dB and the transistors 70.2 dB, both above the limit, and the
 two disagree by 5.7 dB because the model's static on-resistance does not see the gate lag behind the input in
 track. It is listed as a miss.

@@ -303,6 +303,16 @@ injection shrinks with it) and at ten times its length stopped the alive check, 
 wired to vss (boost_bottom_grounded). The switch is then no longer bootstrapped, its on-resistance runs from
 117 ohm to 5.7 kohm over the input range, and the model reads 51.26 dB against 44.14 dB on the transistors.
 
+1.24 CI over its time
+---------------------
+
+The first whole CI run with the model, the sequencer and the five planted cases (commit f88ed3a) took 35 min 32 s
+against the aim of 30. Its rows took 27.9 min, of which the last 2.5 min ran the model bench at tt alone (335 s,
+280 s of them in the whole-circuit THD deck). The two circuit faults reran that bench, 5.4 min, and the drawn
+core's configuration followed, about 2 min. The model bench now runs its THD deck beside its block simulations, the
+circuit faults are aimed at the model without that deck (row model_blocks_thd, about 60 s), and the two
+configurations run side by side. The next run (commit e7675a0) took 29 min 0 s with the same figures.
+
 2. Block benches
 ================
 

@@ -50,7 +50,7 @@ thrum_th is the whole track-and-hold. Its ports are listed in the table below.
 
 ## 2. Results
 
-Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit f88ed3a. The
+Every figure below comes from the `signoff run` inside `.ci/run` on a clean clone of commit e7675a0. The
 whole-circuit benches simulate the extracted core (thrum_core, drawn) with the other blocks as schematics, which
 signoff reports as "met on the schematic" because not every block is drawn. The block benches and the budget run
 on schematics. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high), ss_hot (ss, 1.62 V,
@@ -95,11 +95,13 @@ The project adds rows of its own, listed in the table below.
 | vcm moved by the start-up | at most 50 mV | 362 mV | ff_hot | extracted core | missed |
 | Largest voltage on a switch device over the supply | at most 1 | 1.0044 | ss_hot | schematic | missed |
 | Model THD | at least 60 dB | 82.3 dB | tt | model | met |
+| Model THD from the block simulations alone, the bench of the circuit faults | at least 60 dB | 82.3 dB | tt | model | met |
 
 The drawn core is 145.3 um by 132.0 um (19,177 um2), clean in the kit's KLayout deck and in Magic's full rules,
 and matched by netgen. Four planted faults are caught: the bias start-up enable wired to enb fails the bias row,
 two swapped units of the input pair fail the project's own centroid test on the GDS, the boost capacitor's bottom
-plate wired to vss fails the model's THD row, and run released one cycle early fails the sequencer's bench. A
+plate wired to vss fails the model's THD row on its block simulations, and run released one cycle early fails
+the sequencer's bench. A
 fifth planted case, the boost capacitor drawn at a tenth of its area, is not caught, because the THD stays above
 60 dB on the model and on the transistors, and it is listed as a miss.
 
@@ -108,25 +110,23 @@ margin row is met, but signoff judges it only on the schematic while the other b
 it is open for that tool reason and the differential phase margin row above, the same bench on the extracted
 core, stands in. vcm is pushed at start-up because the CMFB preset returns the OTA's start-up current imbalance
 through it. The switch's largest voltage exceeds the supply by 0.4% only because its control input rings below
-ground through the bench's 200 ohm drive. The missed planted case and the CI time (below) are listed there
+ground through the bench's 200 ohm drive. The missed planted case is listed there
 too.
 
-The THD rows run at reltol 1e-4, which at tt reads 2.4 dB above reltol 1e-5 and 2.7 dB above 1e-6. The model is compared with the same deck at
-reltol 1e-5, within 0.4 dB of its converged value (design notes, section 5).
+The THD rows run at reltol 1e-4, which at tt reads 2.4 dB above reltol 1e-5 and 2.7 dB above 1e-6. The model
+is compared with the same deck at reltol 1e-5, within 0.4 dB of its converged value (design notes, section 5).
 
 The start-up bench drives en and run from the sequencer through ngspice's d_cosim with Icarus. The function,
 offset, power, psrr, settle and thd benches keep the emulated timing (en at 5 ns, run at 425 ns), and the loop
 and noise benches raise en at 5 ns and run at 225 ns. Among the block benches, phase_timing drives run from a
 source, bias_startup toggles en and holds run low, and ota_op and ota_gain tie en high.
 
-The whole `.ci/run` took 35 min 32 s on 8 cores (225 CPU minutes), over the project's aim of 30 minutes. The
-rows of `signoff/thrum.toml` took 27.9 min, its four planted faults 5.4 min and the drawn core's configuration
-about 2 min. The model bench at tt takes 335 s on one core, 280 s of them in the whole-circuit THD deck at reltol
-1e-5. It runs last among the rows, alone for its last 2.5 min, and again in each of the two faults aimed at the
-model's THD row, which set the length of the fault stage. The CI time is listed in `signoff/pending`.
-A whole-circuit transient with the extracted core runs at 19.1 s of CPU per simulated microsecond, inside the
-plan's 20 s: the thd deck at tt, run alone on one core through `signoff sim` on the cells of commit 04db6c5, took
-140.5 s of CPU for 7.35 us.
+The whole `.ci/run` took 29 min 0 s on 8 cores (214 CPU minutes). The rows of `signoff/thrum.toml` took
+27.8 min and its planted faults 1 min, while the drawn core's configuration ran beside them. The model bench at tt
+runs its whole-circuit THD deck (reltol 1e-5, about 280 s) beside its block simulations, and the circuit faults
+are aimed at the same model without that deck (model_blocks_thd). A whole-circuit transient with the extracted
+core runs at 19.1 s of CPU per simulated microsecond, inside the plan's 20 s: the thd deck at tt, run alone on one
+core through `signoff sim` on the cells of commit 04db6c5, took 140.5 s of CPU for 7.35 us.
 
 ## 3. Set-up
 
