@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG         := signoff/thrum.toml
 CONFIGS        := $(wildcard signoff/*.toml)
 CORNERS        := tt ss_cold ss_hot ff_hot
-CROSSING       := ff_hot_low_vdd,ss_cold_rc_low,tt_rc_high,tt_rc_low
+CROSSING       := ff_hot_low_vdd,ss_cold_rc_low,tt_rc_high,tt_rc_low,ff_cold_high_vdd,ss_hot_ibias_low,ff_cold_ibias_high
 
 # whole-circuit benches at typical; offset and PSRR without mismatch here
 MAIN           := function settle thd power startup offset budget model logic
@@ -24,13 +24,17 @@ space := $(subst ,, )
 # ------------------------------------------------------------------
 # Main job
 # ------------------------------------------------------------------
+# every bench runs and every table is printed before a miss stops make
 sim: layout
-	@for bench in $(MAIN); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
-	@for bench in $(MAIN); do \
-	  echo; echo "$$bench"; cat build/signoff/thrum.sim.$$bench/spec/table.md; \
-	done
+	@failed=""; \
+	for bench in $(MAIN); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt --samples 0 || failed="$$failed $$bench"; \
+	done; \
+	for bench in $(MAIN); do \
+	  echo; echo "$$bench"; \
+	  cat build/signoff/thrum.sim.$$bench/spec/table.md || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo; echo "missed or failed:$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------
 # Drawn core

@@ -39,7 +39,7 @@ rsten  enss  en 200
 * sources and references as in the fixture
 rsp   sigp    vinp  200
 rsn   sign    vinn  200
-iib   0       ibias 20u
+iib   0       ibias {ibias_current}
 rib   ibias   0     10meg
 vcmr  vcmref  0     0.8
 rcm   vcmref  vcm   1k

@@ -13,7 +13,8 @@ ven en  0 {vdd}
 * OTA open loop, outputs held through 1 GH
 * ------------------------------------------------------------------
 * the load is the hold network's 1.5 pF a side; vcmfb sits on vbn_ref
-bib 0 ibias i = 20u * max(0, min(1, (v(vdd) - v(ibias)) / 0.2))
+.param ibias_current = 20u
+bib 0 ibias i = {ibias_current} * max(0, min(1, (v(vdd) - v(ibias)) / 0.2))
 rib ibias 0 10meg
 xbias ibias en vbp vbpc vbnc vbn vbn_ref vdd 0 thrum_bias
 xota  inp inn outp outn vbn_ref vbp vbpc vbnc vbn vdd 0 thrum_ota

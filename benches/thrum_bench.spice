@@ -6,6 +6,9 @@
 .include $ROOT/cells/thrum_core.spice
 .include $ROOT/cells/thrum_th.spice
 
+* bias current; the crossings set it at the ends of its tolerance
+.param ibias_current = 20u
+
 * ------------------------------------------------------------------
 * Fixture
 * ------------------------------------------------------------------
@@ -25,10 +28,10 @@ vvcmi vcmisrc vss 0.5
 rvcm  vcms    vcm  1k
 rvcmi vcmisrc vcmi 1k
 
-* 20 uA bias current, 10 Mohm source
+* bias current, 10 Mohm source
 * the source stops 0.2 V short of vdd, as the chip's PMOS mirror does;
 * an ideal source drives ibias to tens of volts while the supply ramps
-bib vss ibias i = 20u * max(0, min(1, (v(vdd) - v(ibias)) / 0.2))
+bib vss ibias i = {ibias_current} * max(0, min(1, (v(vdd) - v(ibias)) / 0.2))
 rib ibias vss 10meg
 
 xdut vinp vinn voutp voutn hold holdb clk ibias en run vcm vcmi vdd vss thrum_th

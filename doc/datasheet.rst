@@ -96,7 +96,7 @@ The pins of thrum_th are listed in the table below. The sequencer's pins follow 
      - sample clock, high is track
    * - ibias
      - in
-     - 20 uA bias current
+     - 20 uA bias current, tolerance 15% (17 to 23 uA)
    * - en
      - in
      - bias enable

@@ -156,8 +156,8 @@ def device(leaf):
         width=micrometres(params["w"], f"{name} w"),
         length=micrometres(params["l"], f"{name} l"),
 
-        # The kit divides the threshold draw by sqrt(mult). Copies made with
-        # m= share one draw, so m never enters the area.
+        # The kit divides the threshold draw by sqrt(w l mult), so mult
+        # counts in the area here as it does there.
         mult=plain(params.get("mult", "1"), f"{name} mult"),
     )
 
