@@ -32,6 +32,9 @@ CAP     = 6.9
 # One letter a unit, left to right: A and B are the pair's inp and inn
 # units, P and N the two sides, T the tail and D a dummy. Each side's
 # units share one centroid. An odd count a side needs the centre dummy.
+# Every unit of the pair and of the sinks faces the same way, because a
+# unit turned against its row takes its source from another track, and
+# the two sides then see different drops on the tail or on vss.
 
 PAIR_ROWS   = ["ABBA", "BAAB"]
 SOURCE_ROW  = "TPNTNDPTPNT"
@@ -88,6 +91,7 @@ PITCH     = 0.8
 UNIT_GAP  = 0.8
 RISER     = 0.6    # third-metal riser
 RAIL      = 2.0
+SUPPLY    = 4.0    # rail of the OTA's supply current
 RING      = 0.6
 IMPLANT   = 0.13
 WELL      = 0.4
@@ -115,14 +119,15 @@ def end(spec):
 
 def dummy(spec, net):
     """A dummy unit, every terminal on one net."""
-    return (spec, net, net, net, True, None)
+    return (spec, net, net, net, True)
 
 
 class Track:
     """A second-metal track, drawn once over the span that its cuts use."""
 
-    def __init__(self, net, y, left, right, serves, rail=False):
+    def __init__(self, net, y, left, right, serves, rail=False, height=TRACK):
         self.net, self.y, self.left, self.right, self.serves, self.rail = net, y, left, right, serves, rail
+        self.height = height
         self.used = []
         self.cuts = []
 
@@ -189,7 +194,7 @@ class Drawing:
         self.tap(x1, y1, x2, y2, kind)
         self.box("m2", x1, y1, x2, y2)
         self.cuts("via", x1, y1, x2, y2, 0.15, 0.17, 0.1)
-        self.tracks.append(Track(net, (y1 + y2) / 2, x1, x2, {-1, 1}, rail=True))
+        self.tracks.append(Track(net, (y1 + y2) / 2, x1, x2, {-1, 1}, rail=True, height=y2 - y1))
 
     def tap(self, x1, y1, x2, y2, kind, contacts=None, metal=True):
         """A tap stripe with its contacts up to first metal; an n tap belongs in a well."""
@@ -225,6 +230,18 @@ class Drawing:
         for track in self.tracks:
             if track.rail and track.net == net and y1 <= track.y <= y2 and track.left <= x1 and x2 <= track.right:
                 self.cuts("via2", x1, track.y - RAIL / 2, x2, track.y + RAIL / 2, 0.2, 0.2, 0.1)
+
+    def rail_strap(self, net, x1, x2, crossings=()):
+        """Third metal along a rail of net, cut onto it, with gaps where risers cross it."""
+        rail = next(track for track in self.tracks if track.rail and track.net == net and track.left <= x1 and x2 <= track.right)
+        y1, y2 = rail.y - rail.height / 2 + 0.5, rail.y + rail.height / 2 - 0.5
+        edges = [x1]
+        for x in sorted(crossings):
+            edges += [x - RISER / 2 - 0.5, x + RISER / 2 + 0.5]
+        edges.append(x2)
+        for left, right in zip(edges[::2], edges[1::2]):
+            self.box("m3", left, y1, right, y2)
+            self.cuts("via2", left, y1, right, y2, 0.2, 0.2, 0.1)
 
     def via1(self, x, y):
         self.box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
@@ -323,18 +340,14 @@ class Drawing:
         return width
 
     def row(self, units, edge, flip, gap=UNIT_GAP, start=None):
-        """Units as (spec, gate, source, drain, dummy, flip) side by side, centred on x = 0 unless
-        start is given, under one threshold layer. A unit's own flip, where it is not None, turns
-        it against the row."""
+        """Units as (spec, gate, source, drain, dummy) side by side, centred on x = 0 unless start
+        is given, under one threshold layer."""
         widths = [unit_width(spec) for spec, *_ in units]
         x = snap(-(sum(widths) + gap * (len(units) - 1)) / 2) if start is None else start
         placed = []
-        for (spec, gate, source, drain, dummy, turned), width in zip(units, widths):
+        for (spec, gate, source, drain, dummy), width in zip(units, widths):
             nets = [source if index % 2 == 0 else drain for index in range(spec["nf"] + 1)]
-            if turned is None or turned == flip:
-                self.mos(spec, x, edge, flip, gate, nets, dummy)
-            else:
-                self.mos(spec, x, edge - (-1 if flip else 1) * finger(spec), turned, gate, nets, dummy)
+            self.mos(spec, x, edge, flip, gate, nets, dummy)
             placed.append((x, x + width))
             x = snap(x + width + gap)
         spec = units[0][0]
@@ -378,33 +391,31 @@ def source_units():
         if letter == "D":
             units.append(dummy(SOURCE, "vdd"))
         else:
-            units.append((SOURCE, "vbp", "vdd", drain[letter], False, None))
+            units.append((SOURCE, "vbp", "vdd", drain[letter], False))
     return units + [dummy(end(SOURCE), "vdd")]
 
 
 def pair_units(pattern):
-    """The inp units face up and the inn units down, so that each side's wiring mirrors the other's."""
-    nets = {"A": ("inp", "fn", False), "B": ("inn", "fp", True)}
+    nets = {"A": ("inp", "fn"), "B": ("inn", "fp")}
     return [dummy(end(PAIR), "tail")] + \
-        [(PAIR, nets[letter][0], "tail", nets[letter][1], False, nets[letter][2]) for letter in pattern] + \
+        [(PAIR, nets[letter][0], "tail", nets[letter][1], False) for letter in pattern] + \
         [dummy(end(PAIR), "tail")]
 
 
 def sink_units():
-    """The fp units face up and the fn units down, as in the pair."""
     units = [dummy(end(SINK), "vss")]
     for index, letter in enumerate(SINK_ROW):
         if letter == "D":
             units.append(dummy(SINK, "vss"))
         else:
             gate = "vcmfb_in" if index in SINK_FIFTH else "vbn"
-            units.append((SINK, gate, "vss", "fp" if letter == "P" else "fn", False, letter == "N"))
+            units.append((SINK, gate, "vss", "fp" if letter == "P" else "fn", False))
     return units + [dummy(end(SINK), "vss")]
 
 
 def cascode_units(spec, gate, sources):
-    return [dummy(end(spec), sources[0]), (spec, gate, sources[0], "outp", False, None),
-            (spec, gate, sources[1], "outn", False, None), dummy(end(spec), sources[1])]
+    return [dummy(end(spec), sources[0]), (spec, gate, sources[0], "outp", False),
+            (spec, gate, sources[1], "outn", False), dummy(end(spec), sources[1])]
 
 
 def width_of(units):
@@ -434,17 +445,18 @@ def build():
     # ------------------------------------------------------------------
     # a flipped row's edge is the bottom of its diffusion, an upright row's the top
 
-    vdd_rail = (-RAIL, 0.0)
+    vdd_rail = (-SUPPLY, 0.0)
     drawing.rail("vdd", *vdd_rail, -outer, outer, "n")
     source_edge = vdd_rail[0] - 0.8 - finger(SOURCE)
-    y = channel(["vbp", "tail", "tp", "tn", "", "|", ("tp", "tn")], source_edge - gap, "n")
+    # the tail track runs between the two top-source tracks, so it couples to both alike
+    y = channel(["vbp", "tp", "tail", "tn", "", "|", ("tp", "tn")], source_edge - gap, "n")
     pcasc_edge = y - 0.8 - finger(PCASC)
     pcasc_bottom = pcasc_edge - gap
-    y = channel(["vbpc", ("outp", "outn"), "", "|", "tail", "fn", "inp"], pcasc_bottom, "n")
+    y = channel(["vbpc", ("outp", "outn"), "", "|", "fp", "inp", "inn", "fn"], pcasc_bottom, "n")
     pair_tops = [y - gap]
-    y = channel(["inn", "fp", "=tail", "|", "fn", "inp"], pair_tops[0] - finger(PAIR) - gap, "n")
+    y = channel(["tail", "|", "fp", "inp", "inn", "fn"], pair_tops[0] - finger(PAIR) - gap, "n")
     pair_tops.append(y - gap)
-    y = channel(["inn", "fp", "tail", "|"], pair_tops[1] - finger(PAIR) - gap)
+    y = channel(["tail", "|"], pair_tops[1] - finger(PAIR) - gap)
     ring_n = (y - 0.6 - RING, y - 0.6)
     drawing.rail("vdd", *ring_n, -ring - RING / 2, ring + RING / 2, "n")
 
@@ -456,10 +468,9 @@ def build():
     drawing.rail("vss", *ring_p, -ring - RING / 2, ring + RING / 2, "p")
     ncasc_edge = channel(["|", ("outp", "outn"), "vbnc"], ring_p[0] - 0.6) - gap
     sink_channel = ncasc_edge - finger(NCASC) - 0.8
-    sink_top = channel([("fp", "fn"), "", "|", "vss", "fp", "vcmfb_in", "vbn"], sink_channel, "p") - gap
-    # the rail sits as near the fn track as the vss track does to the fp one
-    y = channel(["vbn", "vcmfb_in", "fn", "|"], sink_top - finger(SINK) - gap)
-    vss_rail = (y - RAIL, y)
+    sink_top = channel([("fp", "fn"), "", "|", "vcmfb_in", "vbn"], sink_channel, "p") - gap
+    y = channel(["fp", "fn", "|"], sink_top - finger(SINK) - gap)
+    vss_rail = (y - SUPPLY, y)
     drawing.rail("vss", *vss_rail, -outer, outer, "p")
 
     # ------------------------------------------------------------------
@@ -490,11 +501,11 @@ def build():
     start = -len(SWITCHES) * SWITCH_PITCH / 2
     for index, (ngate, pgate, first, second, nspec, pspec) in enumerate(SWITCHES):
         x = snap(start + index * SWITCH_PITCH)
-        drawing.row([(nspec, ngate, first, second, False, None)], switchn_edge, False, start=x)
-        drawing.row([(pspec, pgate, first, second, False, None)], switchp_edge, True, start=x)
+        drawing.row([(nspec, ngate, first, second, False)], switchn_edge, False, start=x)
+        drawing.row([(pspec, pgate, first, second, False)], switchp_edge, True, start=x)
     x = snap(start + len(SWITCHES) * SWITCH_PITCH + 0.8)
-    drawing.row([(INVN, "run", "vss", "runb", False, None)], switchn_edge, False, start=x)
-    drawing.row([(INVP, "run", "vdd", "runb", False, None)], switchp_edge, True, start=x)
+    drawing.row([(INVN, "run", "vss", "runb", False)], switchn_edge, False, start=x)
+    drawing.row([(INVP, "run", "vdd", "runb", False)], switchp_edge, True, start=x)
 
     for index, (top_net, bottom_net) in enumerate(CAPS):
         drawing.mim(snap(-caps_half + 0.3 + index * step), snap(cap_top - CAP), top_net, bottom_net,
@@ -532,7 +543,6 @@ def build():
         drawing.riser("tail", sign * tail_x, source_edge, ring_n[1])
         drawing.riser("vbn", sign * x["t"], sink_channel, vss_rail[1])
         drawing.riser("vcmfb_in", sign * x["bias"], sink_channel, vss_rail[1])
-        drawing.riser("vss", sign * (half - 1.0), sink_channel, vss_rail[0])
     for sign, (out, fold, gate, top) in ((-1, ("outp", "fp", "inp", "tp")), (1, ("outn", "fn", "inn", "tn"))):
         drawing.riser(out, sign * x["out"], pcasc_bottom, switch_mid)
         drawing.riser(fold, sign * x["f"], pcasc_bottom, vss_rail[1])
@@ -543,6 +553,11 @@ def build():
     drawing.riser("runb", switch_half - 2.0, vss_rail[0], cmfb_vdd[1])
     drawing.strap("vdd", -outer, -outer + RAIL, cmfb_vdd[0], vdd_rail[1])
     drawing.strap("vdd", outer - RAIL, outer, cmfb_vdd[0], vdd_rail[1])
+
+    # the supply current reaches the two sides along third metal as well
+    span = outer - RAIL - 0.5
+    drawing.rail_strap("vdd", -span, span)
+    drawing.rail_strap("vss", -span, span, (-x["out"], x["out"]))
 
     # ------------------------------------------------------------------
     # Port labels
@@ -556,7 +571,7 @@ def build():
             labelled.add(track.net)
     for name, sign, key in (("inp", -1, "in"), ("inn", 1, "in"), ("outp", -1, "out"), ("outn", 1, "out")):
         drawing.label("m3", name, sign * x[key], pcasc_bottom - 0.2)
-    drawing.label("m1", "vdd", -outer + 3.0, -RAIL / 2)
+    drawing.label("m1", "vdd", -outer + 3.0, -SUPPLY / 2)
     drawing.label("m1", "vss", -outer + 3.0, (vss_rail[0] + vss_rail[1]) / 2)
     return drawing
 
