@@ -313,6 +313,46 @@ core's configuration followed, about 2 min. The model bench now runs its THD dec
 circuit faults are aimed at the model without that deck (row model_blocks_thd, about 60 s), and the two
 configurations run side by side. The next run (commit e7675a0) took 29 min 0 s with the same figures.
 
+1.25 Offset from wire resistance in the core
+--------------------------------------------
+
+The core was extracted with capacitance only. With its wire resistance extracted too (parasitics "rc", 11,743
+resistors), the function deck at tt held -5.26 mV at zero input, against +0.004 mV with capacitance only, and the
+held error rose from 2.24 to 7.47 mV. The bench core_offset reads the same fault as 4.39 mV at the operating point
+of the OTA in unity feedback (commit d8e744b's layout).
+
+The cause was the ground return of the folding sinks. The fp sink units faced up and took vss from the rail, while
+the fn units faced down and took vss from a 0.5 um second-metal track above their row, which met the rail only
+through two risers at the row's ends with one via2 cut at each end. At the operating point the fn sinks' sources
+sat 2.50 to 3.02 mV above the vss port and the fp sinks' 0.41 to 1.32 mV, a difference of 1.72 mV, or about
+11 ohm more in the fn return at 150 uA. The tail reached the two halves of the pair within 20 uV and the top
+sources' supply matched within 1 uV, so neither caused it. The sinks' unequal gate drive unbalanced the folded
+currents, and the pair settled 4.41 mV apart.
+
+Two changes in ``layout/thrum_core.py`` removed it.
+
+1. Every unit of the pair and of the sinks faces the same way, so each takes its source from the same kind of
+   track, and the narrow track and its risers are gone. The tail track runs between the tp and tn tracks. The
+   offset fell to 0.019 mV at tt, but the sinks' sources still spread over 0.87 mV along the 2 um rail, because
+   the whole 300 uA runs from the port at the rail's left end. Only the sinks' common centroid cancelled that
+   gradient.
+2. The vdd and vss rails that carry the OTA's current are 4 um wide, each with a third-metal strap cut onto it
+   along its length, broken only where outp and outn cross. The sinks' sources now spread over 0.53 mV and the two
+   sides' means are 10 uV apart. A first strap 3.3 um tall counted as wide metal and was 0.35 um from the riser
+   ends where 0.4 um is needed (m3.3cd in KLayout, met3.3d in Magic), so the strap keeps 0.5 um clear.
+
+Moving both port labels to the rails' right ends left the offset unchanged at tt. The core is now 145.26 by
+132.82 um. The bench core_offset holds the sense charge as a voltage-controlled source and reads zero input and a
+1 mV split as two points of one DC sweep, because three separate operating points failed to converge at ss_cold.
+Its bias is a copy of thrum_bias's replica devices in kit devices, because thrum_bias has no layout and the row
+would otherwise be judged on the schematic. The copy reads the same offset at tt as the block (-0.0193 against
+-0.0194 mV on the first fix). The configuration ``signoff/thrum_core_rc.toml`` holds the row
+core_systematic_offset (at most 0.3 mV) at the four corners. signoff run of that configuration on commit 45c20ed read 0.0102
+to 0.0123 mV (worst at ff_hot), and the function deck at tt with resistance extracted held +0.015 mV at zero input
+and a held error of 2.21 mV, which is the gain error alone. The other whole-circuit benches keep capacitance-only
+extraction, because the resistance makes a whole-circuit transient much slower (the function deck at tt took about
+20 minutes of one thread with it).
+
 2. Block benches
 ================
 
