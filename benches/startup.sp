@@ -1,7 +1,7 @@
-Thrum start-up: cycles until the output common mode settles
+Thrum start-up: cycles until the output common mode settles, twice
 * ------------------------------------------------------------------
 * startup.sp
-* Common-mode cycles after start-up
+* Common-mode cycles after two starts, vcm push
 * ------------------------------------------------------------------
 
 .include $ROOT/benches/thrum_bench.spice
@@ -18,10 +18,12 @@ xoffset sigp sign clks ens runs offset_vcms offset_voutp offset_voutn offset_adc
 * Stimulus
 * ------------------------------------------------------------------
 * reset is released at the end of the supply ramp and enable rises
-* between clock edges; the clock runs from the start, as the chip's does
+* between clock edges; the clock runs from the start, as the chip's does.
+* enable falls once the first start has settled, which clears en and run
+* together, and rises again for a second start from the disabled state.
 vclk clks    0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
 vrst resets  0 pwl(0 0 200n 0 200.2n {vdd})
-vena enables 0 pwl(0 0 250n 0 250.2n {vdd})
+vena enables 0 pwl(0 0 250n 0 250.2n {vdd} 2850n {vdd} 2850.2n 0 3250n 0 3250.2n {vdd})
 vvcm vcms    0 0.8
 vsp  sigp    0 0.8
 vsn  sign    0 0.8
@@ -71,30 +73,46 @@ end
 set xtrtol=7
 save v(voutp) v(voutn) v(hold) v(xfix.vcm) v(xfix.en) v(xfix.run)
 save v(offset_voutp) v(offset_voutn) v(offset_hold)
-tran 0.1n 2.86u 0 0.5n
+tran 0.1n 5.26u 0 0.5n
 
 * en and run as the track-and-hold receives them
 let ten = -1
 meas tran ten when v(xfix.en)=0.8 rise=1
-if ten < 0
-  echo "error: en never rose"
-  quit 1
-end
 let trun = -1
 meas tran trun when v(xfix.run)=0.8 rise=1
-if trun < 0
-  echo "error: run never rose"
+let toff = -1
+meas tran toff when v(xfix.en)=0.8 fall=1
+let ten2 = -1
+meas tran ten2 when v(xfix.en)=0.8 rise=2
+let trun2 = -1
+meas tran trun2 when v(xfix.run)=0.8 rise=2
+if ten < 0 or trun < 0 or toff < 0 or ten2 < 0 or trun2 < 0
+  echo "error: en or run missed an edge"
+  quit 1
+end
+if toff < trun + 2u
+  echo "error: en fell before the first start settled"
   quit 1
 end
 
-* vcm is shared with the ADC, so its push by the start-up is judged
+* ------------------------------------------------------------------
+* vcm push
+* ------------------------------------------------------------------
+* vcm is shared with the ADC, so its move at each transition of en is
+* judged: the first start, the fall of en and run together, and the
+* second start
 let vcm_error = abs(v(xfix.vcm) - 0.8)
-let push = -1
-meas tran push max vcm_error from=$&ten
-if push < 0
-  echo "error: no vcm record after en"
+let push_first = -1
+let push_off = -1
+let push_second = -1
+meas tran push_first max vcm_error from=$&ten to=$&toff
+meas tran push_off max vcm_error from=$&toff to=$&ten2
+meas tran push_second max vcm_error from=$&ten2
+if push_first < 0 or push_off < 0 or push_second < 0
+  echo "error: no vcm record after an edge of en"
   quit 1
 end
+let push = max(push_first, max(push_off, push_second))
 let vcm_push_mv = push * 1000
 
 * ------------------------------------------------------------------
@@ -102,46 +120,56 @@ let vcm_push_mv = push * 1000
 * ------------------------------------------------------------------
 * The phase generator releases run on the next rising clock edge, so the
 * first whole hold ends one to two periods after run rises. Each later
-* hold must end one period after the one before.
+* hold must end one period after the one before. The first start reads
+* 19 holds, which fix the final value, and the second start 13.
 let normal_cm = (v(voutp) + v(voutn)) / 2
 let offset_cm = (v(offset_voutp) + v(offset_voutn)) / 2
-let held = vector(38) * 0
-let fixture = 0
-while fixture < 2
-  if fixture = 0
+let held = vector(76) * 0
+let counts = vector(4)
+let counts[0] = 19
+let counts[1] = 19
+let counts[2] = 13
+let counts[3] = 13
+let case = 0
+while case < 4
+  if case = 0 or case = 2
     set hold_node = hold
     set cm_vector = normal_cm
   else
     set hold_node = offset_hold
     set cm_vector = offset_cm
   end
-
   let tprevious = trun
+  if case > 1
+    let tprevious = trun2
+  end
+  let tfirst = tprevious
+
   let cycle = 0
-  while cycle < 19
+  while cycle < counts[case]
     let tstart = tprevious + 50n
     if cycle = 0
-      let tstart = trun
+      let tstart = tfirst
     end
     let thold = -1
     meas tran thold when v($hold_node)=0.8 fall=1 td=$&tstart
     if thold < 0
-      echo "error: no end of hold $&cycle on $hold_node"
+      echo "error: no end of hold $&cycle of case $&case on $hold_node"
       quit 1
     end
     let gap = thold - tprevious
     if cycle = 0
       if gap > 250n
-        echo "error: first hold on $hold_node ends $&gap s after run"
+        echo "error: first hold of case $&case ends $&gap s after run"
         quit 1
       end
     else
       if gap < 90n
-        echo "error: hold $&cycle on $hold_node is short"
+        echo "error: hold $&cycle of case $&case is short"
         quit 1
       end
       if gap > 110n
-        echo "error: hold $&cycle on $hold_node is missing"
+        echo "error: hold $&cycle of case $&case is missing"
         quit 1
       end
     end
@@ -154,14 +182,14 @@ while fixture < 2
       echo "error: no common mode read at $&tread"
       quit 1
     end
-    let held[fixture * 19 + cycle] = cm
+    let held[case * 19 + cycle] = cm
     let cycle = cycle + 1
   end
-  let fixture = fixture + 1
+  let case = case + 1
 end
 
 * ------------------------------------------------------------------
-* Settling against the normal start's final value
+* Settling against the first normal start's final value
 * ------------------------------------------------------------------
 let final = held[18]
 if abs(final - 0.8) > 0.05
@@ -169,13 +197,13 @@ if abs(final - 0.8) > 0.05
   quit 1
 end
 
-let worst = 0
-let fixture = 0
-while fixture < 2
+let cycles_of = vector(4) * 0
+let case = 0
+while case < 4
   let cycles = -1
   let cycle = 0
-  while cycle < 19
-    let cm = held[fixture * 19 + cycle]
+  while cycle < counts[case]
+    let cm = held[case * 19 + cycle]
     if abs(cm - final) > 0.01
       let cycles = -1
     end
@@ -186,24 +214,32 @@ while fixture < 2
     end
     let cycle = cycle + 1
   end
-
   if cycles < 0
-    echo "error: common mode not settled after 19 cycles in fixture $&fixture"
+    echo "error: common mode not settled in case $&case"
     quit 1
   end
-  if fixture = 0
-    echo "normal start: settled after $&cycles cycles"
-  else
-    echo "offset start: settled after $&cycles cycles"
-    echo "cm_cycles_offset = $&cycles"
-  end
-  if cycles > worst
-    let worst = cycles
-  end
-  let fixture = fixture + 1
+  let cycles_of[case] = cycles
+  let case = case + 1
 end
 
-echo "cm_cycles = $&worst"
+* cases: first normal, first offset, second normal, second offset
+let cm_cycles = max(max(cycles_of[0], cycles_of[1]), max(cycles_of[2], cycles_of[3]))
+let cm_cycles_offset = max(cycles_of[1], cycles_of[3])
+let first_normal = cycles_of[0]
+let first_offset = cycles_of[1]
+let second_normal = cycles_of[2]
+let second_offset = cycles_of[3]
+let push_first_mv = push_first * 1000
+let push_off_mv = push_off * 1000
+let push_second_mv = push_second * 1000
+echo "first start: normal settled after $&first_normal cycles, offset after $&first_offset"
+echo "second start: normal settled after $&second_normal cycles, offset after $&second_offset"
+echo "vcm push: $&push_first_mv mV at the first en, $&push_off_mv mV at en and run falling, $&push_second_mv mV at the second en"
+echo "cm_cycles_second = $&second_normal"
+echo "cm_cycles_offset_second = $&second_offset"
+echo "vcm_push_off_mv = $&push_off_mv"
+echo "cm_cycles_offset = $&cm_cycles_offset"
+echo "cm_cycles = $&cm_cycles"
 echo "vcm_push_mv = $&vcm_push_mv"
 .endc
 .end

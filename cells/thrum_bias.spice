@@ -67,8 +67,10 @@ xrnc    rnc  vss  vss sky130_fd_pr__res_high_po w=0.69 l=31
 xnccoff vbnc enb  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up: vbnc and vbp hold each other off at zero current, so while
-* vbnc sits below an NMOS threshold xst pulls vbp down; the sense inverter
-* draws nothing once vbnc is up, and xsten opens the path while en is low
+* vbnc sits below an NMOS threshold xst pulls vbp down, and xsten opens
+* the path while en is low. Once vbnc is up the sense inverter still draws
+* 0.94 uA at ff_hot, where vdd - vbnc (1.02 V) is above the PMOS threshold,
+* and under 5 nA at tt, ss_cold and ss_hot.
 xsup  stg  vbnc vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsun  stg  vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xst   vbp  stg  st1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

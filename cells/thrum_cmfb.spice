@@ -45,14 +45,32 @@ xpttn rtn p1b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * Preset while run is low
 * ------------------------------------------------------------------
 * holds the sense capacitors at vcm - vbn_ref, so the loop starts within
-* millivolts of its final state
+* tens of millivolts of its final state
 xrin runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrip runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnsop outp runb vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsop outp run vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnson outn runb vcm vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpson outn run vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* output preset, about 25 kohm at tt
+* The OTA's common-mode imbalance while the bias starts or stops returns
+* through these switches into vcm, which the ADC shares, so they are weak.
+xnsop outp runb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsop outp run  vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnson outn runb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpson outn run  vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* output clamps to vss
+* With the gate on vcm while run is low, an output more than a PMOS
+* threshold above vcm sheds the start-up excess to vss and not into the
+* preset. The gate sits at vdd while run is high.
+xclampp vss clampg outp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xclampn vss clampg outn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+
+* clamp gate to vcm through a few uA, so the gate charge reaches vcm slowly
+* at en and run falling
+xcgn    clampg runb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcgoff  clampg runb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vcmfb to vbn_ref
 xnsfb vcmfb runb vbn_ref vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsfb vcmfb run vbn_ref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsfb vcmfb run  vbn_ref vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends

@@ -22,6 +22,10 @@ SWITCHN = dict(device="nfet_lvt", w=1,   l=0.15, nf=1)
 SWITCHP = dict(device="pfet_lvt", w=1,   l=0.35, nf=1)
 PRESETN = dict(device="nfet_lvt", w=2,   l=0.15, nf=1)
 PRESETP = dict(device="pfet_lvt", w=2,   l=0.35, nf=1)
+HOLDN   = dict(device="nfet_lvt", w=0.42, l=2,  nf=1)
+HOLDP   = dict(device="pfet_lvt", w=0.42, l=2,  nf=1)
+CLAMP   = dict(device="pfet_lvt", w=20,  l=0.35, nf=10)
+CLAMPG  = dict(device="nfet_lvt", w=0.42, l=1,  nf=1)
 INVN    = dict(device="nfet",     w=0.5, l=0.15, nf=1)
 INVP    = dict(device="pfet",     w=1,   l=0.15, nf=1)
 CAP     = 6.9
@@ -42,7 +46,7 @@ DUMMY_FINGERS = 2
 # switch columns: n gate, p gate, the nets left to right, n and p units;
 # the right half mirrors the left
 SWITCHES = [
-    ("runb", "run", "outp",    "vcm",     PRESETN, PRESETP),
+    ("runb", "run", "outp",    "vcm",     HOLDN,   HOLDP),
     ("p1",   "p1b", "rbp",     "outp",    SWITCHN, SWITCHP),
     ("p2",   "p2b", "rbp",     "vcm",     SWITCHN, SWITCHP),
     ("p1",   "p1b", "rtp",     "vcmfb",   SWITCHN, SWITCHP),
@@ -52,9 +56,9 @@ SWITCHES = [
     ("p1",   "p1b", "vcmfb",   "rtn",     SWITCHN, SWITCHP),
     ("p2",   "p2b", "vcm",     "rbn",     SWITCHN, SWITCHP),
     ("p1",   "p1b", "outn",    "rbn",     SWITCHN, SWITCHP),
-    ("runb", "run", "vcm",     "outn",    PRESETN, PRESETP),
+    ("runb", "run", "vcm",     "outn",    HOLDN,   HOLDP),
 ]
-SWITCH_PITCH = 2.4
+SWITCH_GAP = 1.13
 
 PORTS_ON_TRACKS = ["vbp", "vbpc", "vbnc", "vbn", "vcmfb_in", "vcm", "vbn_ref", "vcmfb", "p1", "p1b", "p2", "p2b", "run"]
 
@@ -420,7 +424,12 @@ def build():
     pcasc_half = width_of(cascode_units(PCASC, "vbpc", ("tp", "tn"))) / 2
     step = CAP + 0.6 + CAP_GAP
     caps_half = (len(CAPS) * step - CAP_GAP) / 2
-    switch_half = snap(max(len(SWITCHES) * SWITCH_PITCH / 2 + 4.0, caps_half + 3.0))
+    # the inverter, the clamp gate's switches and the outn clamp sit right of the columns
+    switch_extra = 3 * unit_width(INVP) + unit_width(CLAMPG) + unit_width(CLAMP) + 4 * 0.8
+    widths = [max(unit_width(nspec), unit_width(pspec)) for *_, nspec, pspec in SWITCHES]
+    column_x = [sum(widths[:index]) + index * SWITCH_GAP for index in range(len(widths))]
+    columns_width = sum(widths) + len(widths) * SWITCH_GAP
+    switch_half = snap(max(columns_width / 2 + switch_extra + 4.0, caps_half + 3.0))
     taps = {"n": [], "p": []}
 
     def channel(nets, top, kind=None, span=half):
@@ -467,11 +476,12 @@ def build():
     # ------------------------------------------------------------------
 
     switchn_edge = channel(["|", "run", "runb", "p2", "p1"], vss_rail[0], span=switch_half) - gap
-    switch_mid = channel([("rbp", "rbn"), ("rtp", "rtn"), ("outp", "outn"), "vcm", "vcmfb", "vbn_ref", "runb"],
+    switch_mid = channel([("rbp", "rbn"), ("rtp", "rtn"), ("outp", "outn"), "vcm", "vcmfb", "vbn_ref", "runb",
+                          "clampg", "vss"],
                          switchn_edge - finger(PRESETN) - 0.8)
     switchp_edge = switch_mid - 0.8 - finger(PRESETP)
     switch_taps = {"p": switchn_edge - finger(PRESETN) - 2.0, "n": switch_mid + 1.2}
-    y = channel(["p1b", "p2b", "run", "|"], switchp_edge - gap, span=switch_half)
+    y = channel(["p1b", "p2b", "run", "runb", "clampg", "|"], switchp_edge - gap, span=switch_half)
     cmfb_vdd = (y - 0.6 - RAIL, y - 0.6)
     drawing.rail("vdd", *cmfb_vdd, -outer, outer, "n")
     cap_top = cmfb_vdd[0] - 2.5
@@ -487,14 +497,24 @@ def build():
     drawing.row(cascode_units(NCASC, "vbnc", ("fp", "fn")), ncasc_edge, False)
     drawing.row(sink_units(), sink_top, False)
 
-    start = -len(SWITCHES) * SWITCH_PITCH / 2
+    start = -columns_width / 2
     for index, (ngate, pgate, first, second, nspec, pspec) in enumerate(SWITCHES):
-        x = snap(start + index * SWITCH_PITCH)
+        x = snap(start + column_x[index])
         drawing.row([(nspec, ngate, first, second, False, None)], switchn_edge, False, start=x)
         drawing.row([(pspec, pgate, first, second, False, None)], switchp_edge, True, start=x)
-    x = snap(start + len(SWITCHES) * SWITCH_PITCH + 0.8)
+    x = snap(start + columns_width + 0.8)
     drawing.row([(INVN, "run", "vss", "runb", False, None)], switchn_edge, False, start=x)
     drawing.row([(INVP, "run", "vdd", "runb", False, None)], switchp_edge, True, start=x)
+
+    # output clamps and their gate, on vcm while run is low and at vdd while it is high
+    x = snap(x + unit_width(INVP) + 0.8)
+    drawing.row([(CLAMPG, "runb", "clampg", "vcm", False, None)], switchn_edge, False, start=x)
+    x = snap(x + unit_width(CLAMPG) + 0.8)
+    drawing.row([(INVP, "runb", "vdd", "clampg", False, None)], switchp_edge, True, start=x)
+    x = snap(x + unit_width(INVP) + 0.8)
+    drawing.row([(CLAMP, "clampg", "outn", "vss", False, None)], switchp_edge, True, start=x)
+    x = snap(start - 1.2 - unit_width(CLAMP))
+    drawing.row([(CLAMP, "clampg", "outp", "vss", False, None)], switchp_edge, True, start=x)
 
     for index, (top_net, bottom_net) in enumerate(CAPS):
         drawing.mim(snap(-caps_half + 0.3 + index * step), snap(cap_top - CAP), top_net, bottom_net,
@@ -541,6 +561,8 @@ def build():
             drawing.riser(top, sign * offset, source_edge, pcasc_edge + finger(PCASC))
     drawing.riser("run", switch_half - 1.0, vss_rail[0], cmfb_vdd[1])
     drawing.riser("runb", switch_half - 2.0, vss_rail[0], cmfb_vdd[1])
+    drawing.riser("vss", -(switch_half - 1.0), switch_mid, vss_rail[1])
+    drawing.riser("clampg", switch_half - 3.0, cmfb_vdd[1], switch_mid + 2.0)
     drawing.strap("vdd", -outer, -outer + RAIL, cmfb_vdd[0], vdd_rail[1])
     drawing.strap("vdd", outer - RAIL, outer, cmfb_vdd[0], vdd_rail[1])
 
