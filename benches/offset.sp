@@ -22,7 +22,7 @@ vsn  sign 0 0.8
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(hold)
-tran 0.1n 1.65u 0 0.5n
+tran 0.1n 1.85u 0 0.5n
 let adcdiff = v(adcp) - v(adcn)
 let adccm = (v(adcp) + v(adcn)) / 2
 
@@ -31,12 +31,13 @@ let adccm = (v(adcp) + v(adcn)) / 2
 * ------------------------------------------------------------------
 * a hold is read only when its common mode is within 0.5 mV of the hold
 * before, so a start-up transient never passes for offset; the common
-* mode halves its error each cycle, so ss_cold needs up to cycle 14
+* mode halves its error each cycle from up to 0.4 V after the weak
+* preset, so ss_cold needs up to cycle 16
 let previous = -1
 let tprevious = 0
 let found = 0
 let cycle = 5
-while cycle < 16
+while cycle < 18
   let tstart = 100n * cycle + 60n
   let thold = -1
   meas tran thold when v(hold)=0.8 fall=1 td=$&tstart
