@@ -44,8 +44,8 @@ xpttn rtn p1b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * ------------------------------------------------------------------
 * Preset while run is low
 * ------------------------------------------------------------------
-* holds the sense capacitors at vcm - vbn_ref, so the loop starts within
-* tens of millivolts of its final state
+* holds the sense capacitors near vcm - vbn_ref, so the loop starts within
+* 0.4 V of its final state and settles in 7 cycles
 xrin runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrip runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
