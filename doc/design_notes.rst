@@ -177,8 +177,8 @@ ss_cold, ss_hot, ff_hot). The weak switches no longer hold the outputs at vcm ag
 however, so the first held common mode after run sat 0.28 to 0.56 V high and took 7 to 8 cycles to settle, against
 5 to 6 today and the limit of 10. That undoes the preset's purpose (DR-5), would move every bench that starts
 sampling a few cycles after run, and changes the drawn core, so it was not adopted. A preset that limits the
-current only while the bias starts, or that keeps a continuous common-mode loop while run is low, is the next
-thing to try.
+current only while the bias starts, or that keeps a continuous common-mode loop while run is low, was tried next
+(section 1.26).
 
 1.16 Drawn core
 ---------------
@@ -353,6 +353,91 @@ and a held error of 2.21 mV, which is the gain error alone. The other whole-circ
 extraction, because the resistance makes a whole-circuit transient much slower (the function deck at tt took about
 20 minutes of one thread with it).
 
+1.26 vcm at enable and at disable
+---------------------------------
+
+The preset now lets the OTA's common-mode imbalance at en and at en and run falling go to vss, not to vcm. The two
+output preset switches are 0.42/2 um n and p devices (about 25 kohm at tt), so they pass tens of microamperes at
+most. While run is low two PMOS clamps (20/0.35 um, low threshold) hold each output within about a PMOS threshold
+of vcm and take the excess to vss. Their gate is on vcm while run is low and at vdd while run is high, so they are
+off while the track-and-hold runs. The gate reaches vcm through a 0.42/1 um switch, because with a 1 um
+transmission gate its charge (about 0.2 pF of clamp gate and wiring) returned into vcm at en and run falling and
+moved it by 36.4 mV at ff_hot on the extracted core, against 29.0 mV now. The startup bench now clears enable after
+the first start has settled and starts a second time. On the extracted core vcm moved by at most 18.7, 12.7, 10.3
+and 29.0 mV (tt, ss_cold, ss_hot, ff_hot) over the three transitions, and both starts settled within 7 cycles.
+
+The cost is the preset's hold. The weak switches leave the outputs 0.15 to 0.4 V above vcm when run rises (the
+OTA still pushes the common mode up by a few microamperes a side during the four cycles of the run delay), so
+the common mode takes 6 to 7 cycles to settle where it took 5, and the offset bench needed its window lengthened
+from cycle 15 to 17 at ss_cold (in two samples the old window found a settled hold only at its last read).
+
+The following were tried first, in scratch copies of the start-up deck with the disable and second start added,
+on the schematic at tt unless stated.
+
+1. The strong preset, unchanged, moved vcm by 297.9 mV at en, 74.6 mV at en and run falling (the NMOS cascode
+   gate falls within 3 ns while vbp takes 20 ns to rise, so the PMOS side pushes the outputs up) and 290.9 mV at
+   the second en.
+2. A current limiter in place of each output switch (a series n and p device whose gates come from diode
+   replicas sitting on vcm, fed from vbn_ref) held vcm within 25 mV at about 6 uA a side, but the outputs floated
+   to vdd while en was low and were still 0.5 V high at run. With three times the replica current, vcm moved by
+   48 mV and the outputs were 0.2 V high at run. The 0.15 um devices saturate poorly, and the OTA keeps pushing the
+   common mode up by several microamperes for the whole run delay.
+3. The output preset opened at en and closed again 250 ns later (an ideal timed control): 194 mV with a 1 ns
+   close and 75 mV with a 100 ns gate ramp, because the outputs sat at the rail in between and their charge came
+   back through vcm.
+4. The OTA's cascode gates held off for 150 ns after en and released along a linear ramp (an ideal behavioural
+   hold, to see whether a hold in thrum_bias would do): 60 mV with a 50 ns ramp and 69 mV with 120 ns, and 13 mV
+   at en and run falling. Releasing the PMOS cascode 30 ns after the NMOS one gave 156 mV, so the release would
+   have to be aligned to a few nanoseconds at every corner. With the weak preset as well it gave 31 mV, with the
+   outputs 93 mV low at run.
+5. The weak output switches alone (0.42/2 um, no clamps) gave 30.2 mV at tt and 48.8 mV at ff_hot, with the
+   outputs up to 0.4 V high at run. 0.42/1 um switches with 10 um clamps gave 41.7 mV at tt. 0.42/2 um switches
+   with 10 um clamps gave 21.6, 13.7 and 29.8 mV (tt, ss_cold, ff_hot) and with 20 um clamps 18.3 mV at tt and
+   25.2 mV at ff_hot, the adopted sizes.
+
+The figures of the adopted preset are from signoff sim of the startup bench on the extracted core at the four
+corners (commit a615d9b). The function deck at tt held an error of 2.242 mV against 2.239 mV before, the loop
+bench at ss_cold kept 80.6 degrees differential and 90.5 degrees common-mode phase margin, and the THD at tt read
+84.77 dB. Once vbnc is up, thrum_bias's sense inverter draws 0.94 uA at ff_hot and under 5 nA at the other
+corners (bias block alone, with estimated loads).
+
+1.27 PSRR on the schematic and the extracted core
+-------------------------------------------------
+
+The PSRR row's worst of 20 samples read 49.3 dB on the schematic core and 62.3 dB on the extracted core. The trace
+ran the psrr bench with the same 20 seeds on both netlists at tt (signoff sim on the cells of commit d8e744b), and
+then twice more with mismatch switched off in every block but the core, by a local ``mismatch_factor`` of 0 in
+scratch copies of thrum_bias, thrum_hold and thrum_phase. The ripple below is the amplitude of the 1.09375 MHz
+tone in the held samples.
+
+The samples do not pair up. A seed gives each netlist its draws in the order of its devices, and extraction
+splits every unit into its fingers and numbers the devices afresh, so the same seed lands on different devices.
+The per-sample offsets of the two runs correlate by 0.27 only. The gap is therefore read from the spread of each
+run, which the table below gives.
+
+=============================== ================ ============== ==========
+Run (20 samples, tt)            Ripple rms (uV)  Worst (uV)     Worst (dB)
+=============================== ================ ============== ==========
+Schematic core, all mismatch    21.8             50.4           52.0
+Extracted core, all mismatch    8.3              15.4           62.3
+Schematic core, core mismatch   13.5             28.8           56.8
+Extracted core, core mismatch   7.3              12.3           64.2
+=============================== ================ ============== ==========
+
+The rms ripple differs by 2.6 times (8.4 dB) between the netlists, far more than the 15% spread of an rms over 20
+samples, so most of the gap is systematic and the rest is the draw of the worst sample. Taken in quadrature, the
+other blocks' mismatch gives 17.1 uV rms with the schematic core and 3.9 uV with the extracted one (12.9 dB), and
+the core's own mismatch 13.5 and 7.3 uV (5.3 dB). The conversion of the supply tone into a differential error is
+therefore weaker with the extracted core whichever block is mismatched, which places the cause in the core's
+response to the ripple and not in the draws. It is not the common-mode ripple itself: with nominal devices the
+held common mode carries 0.30 mV of the tone with the schematic core and 0.55 mV with the extracted one, and the
+differential ripple is under 1.1 uV on both. The node through which the extracted core's parasitics reduce the
+conversion was not found. The schematic core, which lacks those parasitics, gives the lower and so the safer
+figure, and its worst sample keeps 12 dB over the 40 dB limit.
+
+The schematic run of section 4 (commit 04db6c5) read 49.3 dB, and this rerun on the cells of commit d8e744b read
+52.0 dB with the same seeds. The difference between the two was not traced.
+
 2. Block benches
 ================
 
@@ -445,8 +530,8 @@ Largest switch voltage over the supply               at most 1     1.0044 (ss_ho
 
 The budget, the phase timing and the switch stress do not depend on the drawn core, so they agree. The mismatch
 run over the budget is 1.01 on the schematic and 0.90 on the extracted core, both inside 0.75 to 1.25. The two
-mismatch runs use the same seeds on different netlists, and their samples need not match one for one, so the
-0.18 mV between the offset sigmas and the 13 dB between the worst PSRR samples were not traced to a cause. At ss_hot, where
+mismatch runs use the same seeds on different netlists, and their samples do not match one for one. Section 1.27
+traces the PSRR gap; the 0.18 mV between the offset sigmas was not traced. At ss_hot, where
 the project keeps at least 4 dB of THD margin (64 dB), the THD is 80.9 dB on the schematic and 81.9 dB on the
 extracted core.
 

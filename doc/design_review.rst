@@ -13,7 +13,8 @@ Thrum design review
 The plan was reviewed before design work by reviewers who had no part in it and worked concrete cases by hand.
 A second reading of the plan and the specification added two cases (R-1 and R-2). A review of the landed circuit,
 which read every netlist and reran the function, THD, settling and offset benches at corners outside the locked
-set, added R-3 to R-9. The table below lists every finding, its fix and the test or run that covers it. A finding
+set, added R-3 to R-9. A review of the circuit once every row of the specification was met, which reran benches
+outside the locked set and read the function deck's waveforms, added R-10 to R-16. The table below lists every finding, its fix and the test or run that covers it. A finding
 whose cover is not built yet says so.
 
 .. list-table::
@@ -113,13 +114,13 @@ whose cover is not built yet says so.
    * - R-5
      - At en the top sources come up before the sinks, so the outputs push vcm, which the ADC shares, through its 1 kohm source.
      - minor
-     - Not fixed. Six mends in thrum_bias failed (design notes, section 1.15). The preset in thrum_cmfb is the place for a fix.
-     - The project's row vcm_push (at most 50 mV at every corner), unmet and listed as pending with its best figure.
+     - Six mends in thrum_bias failed (design notes, section 1.15). The preset in thrum_cmfb was changed as for R-10.
+     - The project's row vcm_push (at most 50 mV at every corner).
    * - R-6
      - thrum_bootsw puts more than the supply across its devices: 2.12 V gate to source on xstart at tt and 2.27 V at ff_hot, 2.6 V on the cascode's drain junction, and the floating bottom plate dips to -0.32 V.
      - minor
      - The cascode sits in its own p-well on mid over a deep n-well, pgate rests at vdd through xpark, xjoin and a wider xlift hold the bottom plate up at turn-on, and two dummies cancel the edge coupling on pgate and mid (design notes, section 1.17). The held error rose from about 0.7 mV to 2.7 mV at worst.
-     - The project's row switch_stress (the largest voltage across any terminal pair over the supply, bench switch_ron) at every corner. It reads 1.0036 to 1.0044, because the control input on rings a few millivolts below ground through the bench's 200 ohm drive, and is listed as pending.
+     - The project's row switch_stress (the largest voltage across any terminal pair over the supply, bench switch_ron) at every corner. It reads 1.0036 to 1.0048 behind 200 ohm, because the control input on rings a few millivolts below ground, and more under the chip's drive (R-16), and is listed as pending.
    * - R-7
      - At ss, 1.62 V and 85 C the schematic gave a THD of 64.1 dB and a settling time of 30.7 ns, worse than at any locked corner.
      - serious
@@ -135,3 +136,38 @@ whose cover is not built yet says so.
      - minor
      - None in the switch. The settling at ss_hot counts it.
      - The settling row at ss_hot.
+   * - R-10
+     - With en and run falling together, as the sequencer clears them, the function deck moved vcm by 55 to 79 mV, and at en rising the preset returned the OTA's start-up imbalance through vcm (196 to 362 mV). vcm is shared with the ADC.
+     - serious
+     - The output preset switches are weak (0.42/2 um) and two PMOS clamps take the outputs' excess current to vss while run is low, with their gate reaching vcm through a small switch (design notes, section 1.26). The common mode now starts up to 0.4 V off and settles in 6 to 7 cycles, and the offset bench reads to cycle 17.
+     - The project's row vcm_push at every corner, now the worst of en rising, en and run falling, and a second en, with cm_startup and cm_startup_offset taken over both starts (bench startup with the co-simulated sequencer).
+   * - R-11
+     - hold fell only 0.17 to 0.28 ns ahead of p2, and a route of about 200 fF on hold and holdb uses that lead up, so the flip switch opens while the ADC still samples. With the route alone the THD at ss_hot fell from 80.9 to 63.6 dB.
+     - serious
+     - The fixture loads hold and holdb with 200 fF each. p2 falls only after a delayed copy of the loaded hold has fallen, and hold and holdb have full drive stages. phase_timing loads every phase with the devices it drives, and p1eb is removed.
+     - The project's row hold_p2_lead (at least 0.5 ns, bench phase_timing) at every corner, beside adc_hold_lead, and the crossings, which gain ff at -40 C and 1.98 V.
+   * - R-12
+     - The PSRR row takes one tone on vdd with a clean clock, and its worst sample read 13 dB apart on the schematic and the extracted core without a traced cause.
+     - serious
+     - None needed in the circuit. The gap was traced to the core's response to the ripple, 2.6 times weaker in rms with the extracted core whichever block is mismatched, and not to the draws (design notes, section 1.27).
+     - The project's rows psrr_vss (20 mV on vss at 1.09375 MHz) and psrr_alias (20 mV on vdd at 9.84375 MHz, aliased to the first bin), at least 40 dB at tt over six mismatch samples, with the clock and controls from inverters on the rippled rails (bench psrr_supply).
+   * - R-13
+     - thrum_bootsw cited an on-resistance budget that no document derives, the planted boost capacitor at a tenth of its area passed every row, and switch_stress was read with on and onb behind 200 ohm only.
+     - minor
+     - The budget is derived from the tracking share of the THD budget (design notes, section 1.28): at most 630 ohm, with at most 63 ohm of change over the input range.
+     - The project's rows switch_ron and switch_ron_spread at every corner, which catch the planted case boost_cap_small_ron. switch_stress is read under both drives and is listed as pending.
+   * - R-14
+     - The chip's bias current need not track the poly resistors of the cascode bias, the pair's and sinks' units faced opposite ways on the two sides, and only the offset sigma was printed.
+     - minor
+     - The datasheet states a tolerance of 15% on ibias. Every pair and sink unit faces one way, and the tail track runs between the two top-source tracks. The offset bench's mean is a row.
+     - The crossings at both ends of the tolerance (ss_hot_ibias_low, ff_cold_ibias_high), the project's row offset_mean at every corner, and the layout test of the pair's centroid.
+   * - R-15
+     - With the core's wire resistance extracted, the function deck at tt held -5.26 mV at zero input and a held error of 7.47 mV, past the 5 mV limit. The fn sinks reached vss through a narrow track with single cuts, about 11 ohm more than the fp sinks (design notes, section 1.25).
+     - serious
+     - The sinks all sit on the vss rail, and the vdd and vss rails are 4 um wide with third-metal straps along them.
+     - The project's row core_systematic_offset (at most 0.3 mV, bench core_offset with the core's resistance extracted) at every corner, in its own configuration.
+   * - R-16
+     - In the function deck at ff_hot hold reached 2.21 V and p2 2.08 V on a 1.98 V supply, kicked back from the boosted gates that they drive, which the switch bench behind 200 ohm did not show.
+     - serious
+     - Pass gates in the true paths make each phase and its complement switch together, and hold and holdb have full drive stages (design notes, section 1.28). The drivers' own edges still overshoot the rails by 1 to 3%.
+     - The project's row switch_stress, now the worse of the 200 ohm drive and thrum_phase's own stages, with the drivers' devices and the nets p1, p2, hold and holdb included, unmet and listed as pending.
