@@ -18,37 +18,61 @@ rclk clkdrive clk 200
 * run rises while clk is low, 3.6 ns before a rising edge
 vrun run 0 pwl(0 0 406.4n 0 406.6n {vdd})
 
-xdut clk run p1 p1b p1e p1eb p2 p2b hold holdb vdd 0 thrum_phase
+xdut clk run p1 p1b p1e p2 p2b hold holdb vdd 0 thrum_phase
 
 * ------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------
 
-* input switches, output short and common-mode switches on p1
-xinput1 vcm sample1 p1 p1b vsw 0 thrum_bootsw
-xinput2 vcm sample2 p1 p1b vsw 0 thrum_bootsw
-cinput1 sample1 0 2p
-cinput2 sample2 0 2p
-xshortn vcm p1  vcm 0   sky130_fd_pr__nfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xshortp vcm p1b vcm vsw sky130_fd_pr__pfet_01v8 w=50 l=0.15 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* Each phase drives the devices that it drives in thrum_th, with their
+* sources and drains on vcm, and an estimate of its wiring.
 
-* top-plate switches
-xtop  vcm p1e  vcm 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtopb vcm p1eb vcm 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* p1 and p1b: input switches, output short, CMFB track switches
+xinput1  vcm     sample1 p1  p1b  vsw 0   thrum_bootsw
+xinput2  vcm     sample2 p1  p1b  vsw 0   thrum_bootsw
+cinput1  sample1 0       2p
+cinput2  sample2 0       2p
+xshortn  vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshortp  vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrackn1 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackn2 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackn3 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackn4 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp1 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp2 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp3 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp4 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwirep1  p1      0       30f
+cwirep1b p1b     0       30f
 
-* flip switches and common-mode switches on p2
-xflip1 vcm flip1 p2 p2b vsw 0 thrum_bootsw
-xflip2 vcm flip2 p2 p2b vsw 0 thrum_bootsw
-cflip1 flip1 0 2p
-cflip2 flip2 0 2p
-xcmn vcm p2  vcm 0   sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcmp vcm p2b vcm vsw sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* p1e: top-plate switches
+xtopp    vcm     p1e     vcm 0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtopn    vcm     p1e     vcm 0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwirep1e p1e     0       20f
 
-* converter sampling switches
-xadc1 vcm adc1 hold holdb vsw 0 thrum_bootsw
-xadc2 vcm adc2 hold holdb vsw 0 thrum_bootsw
-cadc1 adc1 0 1p
-cadc2 adc2 0 1p
+* p2 and p2b: flip switches, CMFB hold switches
+xflip1   vcm     flip1   p2  p2b  vsw 0   thrum_bootsw
+xflip2   vcm     flip2   p2  p2b  vsw 0   thrum_bootsw
+cflip1   flip1   0       2p
+cflip2   flip2   0       2p
+xholdn1  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn2  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn3  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn4  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp1  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp2  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp3  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp4  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwirep2  p2      0       30f
+cwirep2b p2b     0       30f
+
+* hold and holdb: converter switches at the end of their route
+xadc1    vcm     adc1    hold holdb vsw 0 thrum_bootsw
+xadc2    vcm     adc2    hold holdb vsw 0 thrum_bootsw
+cadc1    adc1    0       1p
+cadc2    adc2    0       1p
+croute   hold    0       200f
+crouteb  holdb   0       200f
 
 .control
 set num_threads=1

@@ -36,12 +36,85 @@ vhigh high 0 1.05
 vlow  low  0 0.55
 xoff high low 0 vdd vdd 0 thrum_bootsw
 
+* ------------------------------------------------------------------
+* Switches driven by thrum_phase
+* ------------------------------------------------------------------
+
+* Each phase carries the switches and wire load that it carries in the
+* chip. One switch of each kind is watched, because its partner is the
+* same. The input alternates between the ends of the range, and the
+* generator parks after four cycles to keep the run short.
+vclk   clkdrive 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)
+rclk   clkdrive clk 200
+vrun   run      0 pwl(0 0 6.4n 0 6.6n {vdd} 406.4n {vdd} 406.6n 0)
+vcm    vcm      0 0.8
+vswing swing    0 pwl(0 0.55 100n 0.55 100.5n 1.05 200n 1.05 200.5n 0.55 300n 0.55 300.5n 1.05)
+xphase clk run p1 p1b p1e p2 p2b hold holdb vdd 0 thrum_phase
+
+* p1 and p1b
+xinput   swing   sample  p1   p1b   vdd 0 thrum_bootsw
+xinput2  swing   sample2 p1   p1b   vdd 0 thrum_bootsw
+csample  sample  0       2p
+csample2 sample2 0       2p
+xshortn  vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshortp  vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrackn1 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackn2 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackn3 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackn4 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp1 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp2 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp3 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrackp4 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwirep1  p1      0       30f
+cwirep1b p1b     0       30f
+
+* p1e
+xtopp    vcm     p1e     vcm  0     sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtopn    vcm     p1e     vcm  0     sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwirep1e p1e     0       20f
+
+* p2 and p2b
+* The flip switches close the sampled capacitors onto an output that
+* starts at vcm, as the shorted OTA output does.
+xflip    flip    sample  p2   p2b   vdd 0 thrum_bootsw
+xflip2   flip2   sample2 p2   p2b   vdd 0 thrum_bootsw
+rflip    vcm     flip    1k
+rflip2   vcm     flip2   1k
+cflip    flip    0       1p
+cflip2   flip2   0       1p
+xholdn1  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn2  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn3  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdn4  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp1  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp2  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp3  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp4  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cwirep2  p2      0       30f
+cwirep2b p2b     0       30f
+
+* hold and holdb, at the end of the route to the converter
+xconvert  swing  adc     hold holdb vdd 0 thrum_bootsw
+xconvert2 swing  adc2    hold holdb vdd 0 thrum_bootsw
+cadc      adc    0       1p
+cadc2     adc2   0       1p
+radc      adc    vcm     10meg
+radc2     adc2   vcm     10meg
+croute    hold   0       200f
+crouteb   holdb  0       200f
+
 .control
 set num_threads=1
 save v(vdd) v(vin) v(vout) v(on) v(onb) i(vsense) i(vlow)
 + v(xdut.gate) v(xdut.top) v(xdut.bottom) v(xdut.pgate) v(xdut.mid)
 + v(xoff.gate) v(xoff.top) v(xoff.bottom) v(xoff.pgate) v(xoff.mid)
-tran 20p 1120n
++ v(swing) v(p1) v(p1b) v(p2) v(p2b) v(hold) v(holdb) v(sample) v(flip) v(adc)
++ v(xphase.p1nd) v(xphase.p1bn) v(xphase.p2nd) v(xphase.p2bn) v(xphase.holdnd) v(xphase.holdbn)
++ v(xinput.gate) v(xinput.top) v(xinput.bottom) v(xinput.pgate) v(xinput.mid)
++ v(xflip.gate) v(xflip.top) v(xflip.bottom) v(xflip.pgate) v(xflip.mid)
++ v(xconvert.gate) v(xconvert.top) v(xconvert.bottom) v(xconvert.pgate) v(xconvert.mid)
+tran 20p 1120n 0 0.1n
 if time[length(time) - 1] < 1119n
   echo "error: transient stopped early"
   quit 1
@@ -103,12 +176,33 @@ let n_xoff_on   = zero
 let n_xoff_onb  = v(vdd)
 let n_xoff_vdd  = v(vdd)
 let n_xoff_vss  = zero
+foreach instance xinput xflip xconvert
+  foreach node gate top bottom pgate mid
+    let n_{$instance}_{$node} = v({$instance}.{$node})
+  end
+  let n_{$instance}_vin = v(swing)
+  let n_{$instance}_vdd = v(vdd)
+  let n_{$instance}_vss = zero
+end
+let n_xinput_vout   = v(sample)
+let n_xinput_on     = v(p1)
+let n_xinput_onb    = v(p1b)
+let n_xflip_vin     = v(flip)
+let n_xflip_vout    = v(sample)
+let n_xflip_on      = v(p2)
+let n_xflip_onb     = v(p2b)
+let n_xconvert_vout = v(adc)
+let n_xconvert_on   = v(hold)
+let n_xconvert_onb  = v(holdb)
 
 let stress_max = 0
 let stress_time = 0
 set stress_device = none
 set stress_pair = none
-foreach instance xdut xoff
+set instances = ( xdut xoff xinput xflip xconvert )
+let number = 1
+while number le 5
+  set instance = $instances[$&number]
 
   * transistors
   let index = 0
@@ -149,10 +243,55 @@ foreach instance xdut xoff
     end
     let index = index + 1
   end
+
+  * the resistor-driven pair ends here
+  if number = 2
+    let stress_resistor = stress_max
+  end
+  let number = number + 1
+end
+
+* output stages of thrum_phase, whose nets take the switches' kickback
+set outputs = ( p1   p1b   p2   p2b   hold   holdb  )
+set inputs  = ( p1nd p1bn  p2nd p2bn  holdnd holdbn )
+set stages  = ( drain-gate nmos-drain-source pmos-drain-source nmos-gate-source pmos-gate-source )
+let index = 1
+foreach output $outputs
+  set input = $inputs[$&index]
+  let out = v({$output})
+  let in = v(xphase.{$input})
+  let pair = 1
+  while pair le 5
+    if pair = 1
+      let across = abs(out - in)
+    end
+    if pair = 2
+      let across = abs(out)
+    end
+    if pair = 3
+      let across = abs(v(vdd) - out)
+    end
+    if pair = 4
+      let across = abs(in)
+    end
+    if pair = 5
+      let across = abs(v(vdd) - in)
+    end
+    let peak = vecmax(across)
+    if peak > stress_max
+      let stress_max = peak
+      let stress_time = vecmax(time * (across ge peak))
+      set stress_device = xphase.{$output}
+      set stress_pair = $stages[$&pair]
+    end
+    let pair = pair + 1
+  end
+  let index = index + 1
 end
 
 let supply = v(vdd)[0]
 let stress_ratio = stress_max / supply
+let stress_ratio_resistor = stress_resistor / supply
 let stress_ns = stress_time * 1e9
 let bottom_min = vecmin(n_xdut_bottom)
 if vecmin(n_xoff_bottom) < bottom_min
@@ -161,6 +300,7 @@ end
 echo "largest stress on $stress_device $stress_pair at $&stress_ns ns"
 echo "stress_max_v = $&stress_max"
 echo "stress_ratio = $&stress_ratio"
+echo "stress_ratio_resistor = $&stress_ratio_resistor"
 echo "bottom_min_v = $&bottom_min"
 
 * ------------------------------------------------------------------

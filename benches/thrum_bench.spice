@@ -39,4 +39,8 @@ xadcswn voutn adcn hold holdb vdd vss thrum_bootsw
 xadccp  adcp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xadccn  adcn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
+* route of hold and holdb to the converter
+croute  hold  vss 200f
+crouteb holdb vss 200f
+
 .ends

@@ -12,7 +12,7 @@
 * Main switch
 * ------------------------------------------------------------------
 
-xmain      vin    gate   vout   vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ low Vt and 10 um hold Ron near 85 ohm, half the budget, at every corner
+xmain      vin    gate   vout   vss  sky130_fd_pr__nfet_01v8_lvt w=10  l=0.15 ad=2.9   as=2.9   pd=20.58 ps=20.58  $ low Vt and 10 um keep Ron under 135 ohm at every corner, a fifth of the 630 ohm tracking budget
 
 * ------------------------------------------------------------------
 * Boost capacitor

@@ -46,7 +46,7 @@ xp  a     onb y     vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29 
 * Generator
 * ------------------------------------------------------------------
 
-.subckt thrum_phase clk run p1 p1b p1e p1eb p2 p2b hold holdb vdd vss
+.subckt thrum_phase clk run p1 p1b p1e p2 p2b hold holdb vdd vss
 
 * clock input
 xclockin     clk       clockb              vdd vss  thrum_phase_inv
@@ -89,32 +89,45 @@ xp2delay4    p2delay3  p2late              vdd vss  thrum_phase_slow
 xp1emid      p1req     p1en                vdd vss  thrum_phase_inv
 xp1e1        p1en      p1e                 vdd vss  thrum_phase_inv
 xp1e2        p1en      p1e                 vdd vss  thrum_phase_inv
-xp1ebmid     p1en      p1ebn               vdd vss  thrum_phase_inv
-xp1eb1       p1ebn     p1eb                vdd vss  thrum_phase_inv
-xp1eb2       p1ebn     p1eb                vdd vss  thrum_phase_inv
 
 * p1
+* The pass gates stand in for the inverter of the complement, so each
+* switch sees on and onb cross together.
 xp1mid       p1req     p1reqlate p1n       vdd vss  thrum_phase_nor
-xp1          p1n       p1                  vdd vss  thrum_phase_drive
+xp1pass      p1n       p1nd vdd vss        vdd vss  thrum_phase_pass
+xp1          p1nd      p1                  vdd vss  thrum_phase_drive
 xp1bmid      p1n       p1bn                vdd vss  thrum_phase_inv
 xp1b         p1bn      p1b                 vdd vss  thrum_phase_drive
 
 * p2
-xp2mid       p2req     p2n                 vdd vss  thrum_phase_inv
-xp21         p2n       p2                  vdd vss  thrum_phase_inv
-xp22         p2n       p2                  vdd vss  thrum_phase_inv
+* p2 falls only once the loaded hold has fallen and holdlate follows it,
+* so the converter switches open ahead of the flip switches whatever the
+* route load on hold.
+xp2mid       p2req     holdlate p2n        vdd vss  thrum_phase_nor
+xp2pass      p2n       p2nd vdd vss        vdd vss  thrum_phase_pass
+xp21         p2nd      p2                  vdd vss  thrum_phase_inv
+xp22         p2nd      p2                  vdd vss  thrum_phase_inv
 xp2bmid      p2n       p2bn                vdd vss  thrum_phase_inv
 xp2b1        p2bn      p2b                 vdd vss  thrum_phase_inv
 xp2b2        p2bn      p2b                 vdd vss  thrum_phase_inv
 
 * hold
-* hold is gated by clockb directly, so it falls four gates ahead of p2
-* and the converter switches open before p1 can close the output short.
+* hold is gated by clockb directly, so it falls at the clock edge and the
+* converter switches open before p1 can close the output short. The last
+* stages are full drivers for the 200 fF route to the converter, where a
+* slow holdb lets the ADC switch's mid fall ahead of its gate.
 xholdmid     p2req     clockb  holdn       vdd vss  thrum_phase_nand
-xhold1       holdn     hold                vdd vss  thrum_phase_inv
-xhold2       holdn     hold                vdd vss  thrum_phase_inv
+xholdpass    holdn     holdnd vdd vss      vdd vss  thrum_phase_pass
+xhold1       holdnd    hold                vdd vss  thrum_phase_drive
+xhold2       holdnd    hold                vdd vss  thrum_phase_drive
 xholdbmid    holdn     holdbn              vdd vss  thrum_phase_inv
-xholdb1      holdbn    holdb               vdd vss  thrum_phase_inv
-xholdb2      holdbn    holdb               vdd vss  thrum_phase_inv
+xholdb1      holdbn    holdb               vdd vss  thrum_phase_drive
+xholdb2      holdbn    holdb               vdd vss  thrum_phase_drive
+
+* hold lead on p2, taken from the loaded output
+xholddelay1  hold      holddelay1          vdd vss  thrum_phase_slow
+xholddelay2  holddelay1 holddelay2         vdd vss  thrum_phase_slow
+xholddelay3  holddelay2 holddelay3         vdd vss  thrum_phase_slow
+xholddelay4  holddelay3 holdlate           vdd vss  thrum_phase_slow
 
 .ends thrum_phase

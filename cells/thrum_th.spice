@@ -5,7 +5,7 @@
 
 .subckt thrum_th vinp vinn voutp voutn hold holdb clk ibias en run vcm vcmi vdd vss
 
-xphase clk run p1 p1b p1e p1eb p2 p2b hold holdb vdd vss thrum_phase
+xphase clk run p1 p1b p1e p2 p2b hold holdb vdd vss thrum_phase
 xbias  ibias en vbp vbpc vbnc vbn vbn_ref vdd vss thrum_bias
 xhold  vinp vinn xp xn voutp voutn vcmi p1 p1b p1e p2 p2b vdd vss thrum_hold
 

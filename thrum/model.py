@@ -490,7 +490,7 @@ def adc_deck(title, header, netlist, resistance, capacitance, levels=ADC_LEVELS)
         "vclk   clkdrive 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)",
         "rclk   clkdrive clk 200",
         "vrun   run      0 pwl(0 0 6.4n 0 6.6n {vdd})",
-        "xphase clk run p1 p1b p1e p1eb p2 p2b hold holdb vdd 0 thrum_phase",
+        "xphase clk run p1 p1b p1e p2 p2b hold holdb vdd 0 thrum_phase",
         "",
         "* OTA output in hold: its closed-loop resistance, and the node's own",
         "* capacitance, which holds the kick while the loop is slower than the edge",
