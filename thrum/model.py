@@ -505,6 +505,8 @@ def adc_deck(title, header, netlist, resistance, capacitance, levels=ADC_LEVELS)
         "xadcswn outn adcn hold holdb vdd 0 thrum_bootsw",
         f"xadccp  adcp 0 {ADC_MIM}",
         f"xadccn  adcn 0 {ADC_MIM}",
+        "croute  hold  0 200f",
+        "crouteb holdb 0 200f",
         "",
         ".control",
         "set num_threads=1",
