@@ -147,6 +147,10 @@ def test_injection_cubic_third_harmonic():
     assert model.cubic_part(parameters) == pytest.approx(q3 / 4 * model.AMPLITUDE ** 3, rel=1e-6)
 
 
+# search for the first end of hold from here
+FIRST = 180e-9
+
+
 def adc_waveforms(path, steps, levels=(0.6, 0.8, 1.0), tracked=0.0):
     # holds end at 210.6, 310.6 and 410.6 ns; the staircase moves 20 ns later
     time = np.arange(0, 440e-9, 0.1e-9)
@@ -167,7 +171,7 @@ def adc_waveforms(path, steps, levels=(0.6, 0.8, 1.0), tracked=0.0):
 def test_injection_from_waveforms(tmp_path):
     path = tmp_path / "adc.txt"
     adc_waveforms(path, (-0.012, -0.013, -0.014))
-    levels, steps = model.injection_from_waveforms(path, count=3)
+    levels, steps = model.injection_from_waveforms(path, count=3, first=FIRST)
     pairs = sorted((round(level, 6), round(step, 9)) for level, step in zip(levels, steps))
     assert pairs == [(0.6, -0.014), (0.6, -0.012), (0.8, -0.013), (0.8, -0.013),
                      (1.0, -0.014), (1.0, -0.012)]
@@ -176,22 +180,22 @@ def test_injection_from_waveforms(tmp_path):
 def test_hold_window(tmp_path):
     path = tmp_path / "adc.txt"
     adc_waveforms(path, (-0.012, -0.013, -0.014))
-    assert model.hold_window(path, count=3) == pytest.approx(48.6e-9, abs=0.15e-9)
+    assert model.hold_window(path, count=3, first=FIRST) == pytest.approx(48.6e-9, abs=0.15e-9)
     with pytest.raises(ModelError, match="no whole hold phase 4"):
-        model.hold_window(path, count=4)
+        model.hold_window(path, count=4, first=FIRST)
 
 
 def test_injection_from_bad_waveforms(tmp_path):
     path = tmp_path / "adc.txt"
     adc_waveforms(path, (-0.012, -0.013, -0.014), tracked=0.02)
     with pytest.raises(ModelError, match="before it opens"):
-        model.injection_from_waveforms(path, count=3)
+        model.injection_from_waveforms(path, count=3, first=FIRST)
     adc_waveforms(path, (-0.012, -0.013, -0.014))
     with pytest.raises(ModelError, match="no end of hold 4"):
-        model.injection_from_waveforms(path, count=4)
+        model.injection_from_waveforms(path, count=4, first=FIRST)
     path.write_text(path.read_text().replace("e-", "x-", 1))
     with pytest.raises(spice.SpiceError, match="cannot read"):
-        model.injection_from_waveforms(path, count=3)
+        model.injection_from_waveforms(path, count=3, first=FIRST)
 
 
 # ------------------------------------------------------------------
@@ -351,6 +355,25 @@ def test_thd_deck_takes_the_core_from_the_netlist(tmp_path):
     assert ".subckt thrum_th vinp vinn voutp voutn hold holdb clk ibias en run vcm vcmi vdd vss" in lines
     assert not any(line.startswith(".subckt thrum_core") for line in lines)
     assert "wrdata samples.txt held common input" in lines
+
+
+def test_adc_deck_steps_in_hold_before_each_read(tmp_path):
+    deck = model.adc_deck("title", tmp_path / "header.spice", tmp_path / "cells.spice")
+    lines = deck.splitlines()
+    assert ".subckt thrum_fixture sigp sign clks ens runs vcms voutp voutn adcp adcn hold vdd vss" in lines
+    assert not any(line.startswith(".subckt thrum_core") for line in lines)
+    source = next(line for line in lines if line.startswith("vsp"))
+    points = source[source.index("(") + 1:source.rindex(")")].split()
+    times = [float(point.rstrip("n")) * 1e-9 for point in points[0::2]]
+    values = [float(value) for value in points[1::2]]
+    assert values[0] == pytest.approx(model.ADC_LEVELS[0])
+    assert values[-1] == pytest.approx(model.ADC_LEVELS[-1])
+
+    # each level stands through the whole track phase before the hold that is read
+    for index, level in enumerate(model.ADC_LEVELS):
+        read = model.ADC_SEARCH + index * 100e-9 + 20e-9
+        for tracked in (read - 98e-9, read - 50e-9):
+            assert np.interp(tracked, times, values) == pytest.approx(level)
 
 
 def test_thd_deck_needs_one_include(tmp_path):

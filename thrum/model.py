@@ -39,6 +39,9 @@ SWITCH_LEVELS = np.round(np.arange(0.50, 1.1001, 0.05), 3)
 OTA_LEVELS    = np.round(np.arange(-0.6, 0.6001, 0.1), 3)
 ADC_LEVELS    = np.round(np.arange(0.55, 1.0501, 0.05), 3)
 
+ADC_CYCLE     = 8            # first cycle whose hold is read
+ADC_SEARCH    = ADC_CYCLE * 100e-9 - 20e-9
+
 ADC_MIM       = "sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2"
 OUTPUT_WIRING = 40e-15
 
@@ -474,45 +477,40 @@ def ota_deck(title, header, netlist, feedback_load, levels=OTA_LEVELS):
     return "\n".join(lines)
 
 
-def adc_deck(title, header, netlist, resistance, capacitance, levels=ADC_LEVELS):
+def adc_deck(title, header, netlist, root=ROOT, levels=ADC_LEVELS):
+    # Each side steps to its next level in hold, after the sample is taken,
+    # so the next track phase sees a settled input.
     def staircase(values):
         points = [f"0 {values[0]:.4f}"]
         for index, level in enumerate(values[1:], start=1):
-            points.append(f"{index * 100 + 130}n {values[index - 1]:.4f}")
-            points.append(f"{index * 100 + 130.5}n {level:.4f}")
+            step = (ADC_CYCLE - 2 + index) * 100 + 70
+            points.append(f"{step}n {values[index - 1]:.4f}")
+            points.append(f"{step + 0.5}n {level:.4f}")
         return " ".join(points)
 
-    end = len(levels) * 100 + 160
+    end = (ADC_CYCLE + len(levels) - 1) * 100 + 10
     return "\n".join(preamble(title, header, netlist) + [
         f".option reltol={THD_RELTOL:g}",
+        *circuit_lines(root),
         "",
-        "vdd    vdd      0 {vdd}",
-        "vclk   clkdrive 0 pulse(0 {vdd} 10n 0.2n 0.2n 49.8n 100n)",
-        "rclk   clkdrive clk 200",
-        "vrun   run      0 pwl(0 0 6.4n 0 6.6n {vdd})",
-        "xphase clk run p1 p1b p1e p2 p2b hold holdb vdd 0 thrum_phase",
+        "vdd  vdd  0 {vdd}",
+        "xfix sigp sign clks ens runs vcms outp outn adcp adcn hold vdd 0 thrum_fixture",
         "",
-        "* OTA output in hold: its closed-loop resistance, and the node's own",
-        "* capacitance, which holds the kick while the loop is slower than the edge",
-        f"vlevp  levp     0 pwl({staircase(levels)})",
-        f"vlevn  levn     0 pwl({staircase(2 * VCM - levels)})",
-        f"routp  levp     outp {resistance:.6g}",
-        f"routn  levn     outn {resistance:.6g}",
-        f"coutp  outp     0 {capacitance:.6g}",
-        f"coutn  outn     0 {capacitance:.6g}",
+        "* clock, enable and run as in the THD bench",
+        "vclk clks 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)",
+        "ven  ens  0 pwl(0 0 5n 0 5.2n {vdd})",
+        "vrun runs 0 pwl(0 0 425n 0 425.2n {vdd})",
+        f"vvcm vcms 0 {VCM}",
         "",
-        "xadcswp outp adcp hold holdb vdd 0 thrum_bootsw",
-        "xadcswn outn adcn hold holdb vdd 0 thrum_bootsw",
-        f"xadccp  adcp 0 {ADC_MIM}",
-        f"xadccn  adcn 0 {ADC_MIM}",
-        "croute  hold  0 200f",
-        "crouteb holdb 0 200f",
+        "* one level a cycle on each side, mirrored about vcm",
+        f"vsp  sigp 0 pwl({staircase(levels)})",
+        f"vsn  sign 0 pwl({staircase(2 * VCM - levels)})",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "save v(outp) v(outn) v(adcp) v(adcn) v(hold)",
-        f"tran 0.1n {end}n 0 20p",
+        f"tran 0.1n {end}n 0 0.5n",
         "wrdata adc.txt v(outp) v(outn) v(adcp) v(adcn) v(hold)",
         ".endc",
         ".end",
@@ -534,12 +532,13 @@ def falling_edge(time, wave, start, level):
     return crossing(time, wave, start, level)
 
 
-def injection_from_waveforms(path, count=len(ADC_LEVELS), before=0.5e-9, after=1e-9):
+def injection_from_waveforms(path, count=len(ADC_LEVELS), before=0.5e-9, after=1e-9,
+                             first=ADC_SEARCH):
     time, outp, outn, adcp, adcn, hold = spice.read_wrdata(path, vectors=5, single_scale=True)
     half = np.max(hold) / 2
     levels, steps = [], []
     for index in range(1, count + 1):
-        edge = falling_edge(time, hold, index * 100e-9 + 80e-9, half)
+        edge = falling_edge(time, hold, first + (index - 1) * 100e-9, half)
         if edge is None or edge + after > time[-1]:
             raise ModelError(f"{path}: no end of hold {index}")
         for output, adc in ((outp, adcp), (outn, adcn)):
@@ -554,13 +553,13 @@ def injection_from_waveforms(path, count=len(ADC_LEVELS), before=0.5e-9, after=1
     return np.asarray(levels)[order], np.asarray(steps)[order]
 
 
-def hold_window(path, count=len(ADC_LEVELS)):
+def hold_window(path, count=len(ADC_LEVELS), first=ADC_SEARCH):
     # the held value settles from the start of hold until the ADC switch opens
     time, _, _, _, _, hold = spice.read_wrdata(path, vectors=5, single_scale=True)
     half = np.max(hold) / 2
     widths = []
     for index in range(1, count + 1):
-        start = crossing(time, hold, index * 100e-9 + 30e-9, half, rising=True)
+        start = crossing(time, hold, first + (index - 1) * 100e-9 - 50e-9, half, rising=True)
         end = None if start is None else falling_edge(time, hold, start, half)
         if end is None:
             raise ModelError(f"{path}: no whole hold phase {index}")
@@ -617,21 +616,22 @@ def hold_noise(frequency, output_noise, gain, beta, adc_capacitance, temperature
 INCLUDE = re.compile(r"^\s*\.include\b", re.IGNORECASE)
 
 
-def thd_deck(title, header, netlist, root=ROOT, reltol=THD_RELTOL):
-    bench = (root / "benches" / "thd.sp").read_text().splitlines()
+def circuit_lines(root=ROOT):
+    # thrum_core is a listed cell and comes with the netlist, so the fixture's
+    # own includes are dropped and thrum_th is copied in
     fixture = (root / "benches" / "thrum_bench.spice").read_text().splitlines()
     top = (root / "cells" / "thrum_th.spice").read_text().splitlines()
+    return top + [line for line in fixture if not INCLUDE.match(line)]
+
+
+def thd_deck(title, header, netlist, root=ROOT, reltol=THD_RELTOL):
+    bench = (root / "benches" / "thd.sp").read_text().splitlines()
     includes = [index for index, line in enumerate(bench) if INCLUDE.match(line)]
     if len(includes) != 1:
         raise ModelError("benches/thd.sp must include the fixture exactly once")
-
-    # thrum_core is a listed cell and comes with the netlist, so the fixture's
-    # own includes are dropped and thrum_th is copied in
-    body = [line for line in fixture if not INCLUDE.match(line)]
     return "\n".join(preamble(title, header, netlist) + [
         f".option reltol={reltol:g}",
-        *top,
-        *body,
+        *circuit_lines(root),
         *bench[1:includes[0]],
         *bench[includes[0] + 1:],
         "",
@@ -698,12 +698,12 @@ def block_parameters(settings, timeout):
                          temperature)
     ugb = unity_frequency(frequency, response)
     load = adc_capacitance + feedback_load + OUTPUT_WIRING
-    tau_loop = 1 / (2 * math.pi * ugb * offset.beta)
 
-    # ADC switch behind the OTA output, whose closed-loop resistance is 1 / (Gm beta)
+    # The ADC switch's step depends on the node it opens against. A fixed
+    # resistance and capacitance for the OTA output gave half the circuit's
+    # third-order step, so the switch opens in the whole circuit instead.
     deck = folder / "model_adc.sp"
-    deck.write_text(adc_deck(f"thrum model ADC switch, {corner}", header, netlist,
-                             tau_loop / load, load - adc_capacitance))
+    deck.write_text(adc_deck(f"thrum model ADC switch, {corner}", header, netlist))
     spice.run(deck, timeout=timeout)
     injection_levels, injection = injection_from_waveforms(folder / "adc.txt")
     hold_read = hold_window(folder / "adc.txt")
