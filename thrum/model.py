@@ -699,9 +699,10 @@ def block_parameters(settings, timeout):
     ugb = unity_frequency(frequency, response)
     load = adc_capacitance + feedback_load + OUTPUT_WIRING
 
-    # The ADC switch's step depends on the node it opens against. A fixed
-    # resistance and capacitance for the OTA output gave half the circuit's
-    # third-order step, so the switch opens in the whole circuit instead.
+    # The ADC switch's step depends on the node it opens against, which holds
+    # the OTA's nonlinear output devices and the CMFB. A fixed resistance and
+    # capacitance there gave half the circuit's third-order step, so the
+    # switch opens in the whole circuit instead.
     deck = folder / "model_adc.sp"
     deck.write_text(adc_deck(f"thrum model ADC switch, {corner}", header, netlist))
     spice.run(deck, timeout=timeout)
