@@ -286,7 +286,7 @@ ideal 0.2 ns control edges gave a third-order term of the wrong sign (+3e-4 to +
 itself, behind the OTA's closed-loop output impedance, it gave -1.06e-3. With that block, and the bottom-plate
 parasitic counted in the hold load, the model reads 82.315 dB against 82.319 dB. The term moves by about 2 dB
 over the plausible range of the source impedance that it is measured behind (400 ohm to 2.4 kohm, 0.35 to
-0.5 pF), so the close agreement is partly chance.
+0.5 pF), so the close agreement is partly chance. Section 1.30 replaces that block with the whole circuit.
 
 1.23 Planted circuit fault for the model
 ----------------------------------------
@@ -437,6 +437,110 @@ figure, and its worst sample keeps 12 dB over the 40 dB limit.
 
 The schematic run of section 4 (commit 04db6c5) read 49.3 dB, and this rerun on the cells of commit d8e744b read
 52.0 dB with the same seeds. The difference between the two was not traced.
+
+1.28 Hold ahead of p2, and the switches under the chip's drive
+--------------------------------------------------------------
+
+With 200 fF of route on hold and holdb the hold edge slowed until the converter switches
+opened together with the flip switches (0.17 to 0.28 ns of lead on the lighter load before). p2 is now released
+through a NOR of its request and a copy of the loaded hold delayed by four thrum_phase_slow stages, so p2 cannot
+fall until hold has fallen. The lead is 0.90 ns at ff_hot and up to 1.67 ns at ss_hot (bench phase_timing), and
+p1 rises 1.85 to 3.43 ns after hold falls. The top-plate switches are NMOS only, so p1eb was removed.
+
+Driven by thrum_phase, the switches saw their onb edge one inverter after the on edge
+(p1b 51 to 82 ps after p1). With on already high and onb still high, the bottom plate and pgate were pulled to
+-0.11 and -0.10 V while p1 sat at 1.8 V, which put 1.9 V from drain to gate on xstart (stress ratio 1.060 at
+tt). A pass gate now stands in the true path of p1, p2 and hold for the complement's inverter,
+so p1 and p1b now cross within 21 ps at every corner (phase_timing), and the ratio fell to 1.039 at tt.
+
+With the route on holdb and two small inverters driving it, the ADC switch's mid fell ahead of
+its gate at turn-off, 1.035 of the supply from drain to source on its cascode at ss_cold, and holdbn rang 4.7%
+above the supply. Two full drive stages on each of hold and holdb remove the cascode case and leave holdbn at
+2.2% (worst ratio at ss_cold 1.047 to 1.033). The same change on p2 and p2b made p2b overshoot more (1.018 to
+1.029) and was not kept.
+
+The 200 fF route on hold and holdb alone took the THD at ss_hot from 80.9 to 63.6 dB
+(bench thd, schematic core), because with that load the lead of hold on p2 vanishes and the ADC switch samples
+the output as the flip switch releases it. With p2 held until hold has fallen, the THD is 82.0, 75.9, 76.7 and 76.2 dB (tt,
+ss_cold, ss_hot, ff_hot). Full drive stages on hold and holdb cost 1.2 dB at ss_hot against small inverters.
+
+Removing xcancelm and xcancelp, which couple mid and pgate into on and onb at both edges, made
+things worse: pgate rose 4% above the supply at turn-on (1.042, xpark drain-source). They stay.
+
+What is left of the stress under thrum_phase's drive, worst first at ss_cold, is: the inputs of the final driver
+stages inside thrum_phase ring 2 to 3.7% above the supply at their own edges, onb overshoots by 1 to 2.5% at
+turn-off, p1 by about 1.7%, and mid in the input switch by about 1.4%. The first is the input's feed-forward through
+the next stage's gate-drain capacitance at the start of each edge, which every CMOS stage shows, so the row stays
+open at 1.0327 (ss_cold) with thrum_phase's drive and 1.0048 behind 200 ohm. The figures are from the switch_ron
+and phase_timing benches on the schematic (signoff sim on commit 5fb9766).
+
+1.29 Switch on-resistance budget
+--------------------------------
+
+The THD budget of the plan gives the switch's tracking and charge injection
+together -70 dB (Thrum architecture, section 4, dynamic budgets). Split evenly in power, tracking gets -73 dB, that is 2.24e-4. In
+track each side's sampling capacitor follows its input through tau(v) = (Rs + Ron(v)) C, with Rs = 200 ohm of
+source and C = Cs + Cp = 2 pF + 60 fF = 2.06 pF (datasheet, section 8, tracking term). The constant part of tau
+is a delay and no distortion. With Ron changing by dR over a side's swing of A = 0.25 V (0.55 to 1.05 V), the
+lag's signal-dependent part is C dR x (dx/dt) / (2A) for x = A sin(wt), whose second harmonic on one side is::
+
+    HD2 = w C dR / 4
+
+The two sides cancel it only as far as they match, so no credit is taken for the cancellation. At
+w = 2 pi 1.09375 MHz, w C = 1.416e-5 S, and HD2 <= 2.24e-4 gives dR <= 4 x 2.24e-4 / 1.416e-5 = 63 ohm. The
+bootstrapped gate holds Vgs near 0.87 vdd, so Ron moves only through the body effect, 4.8 to 6.6% of its
+largest value over the corners (switch_ron). Taking 10% as the bound, the largest on-resistance may be
+63 / 0.1 = 630 ohm. Settling in track gives a looser bound: a full-scale step of 0.5 V a side to half an LSB of
+a 10-bit converter (0.24 mV a side) takes ln(2048) = 7.6 tau, and 7.6 (200 ohm + Ron) 2.06 pF <= 45 ns of track
+gives Ron <= 2.66 kohm. The differential third harmonic from the curvature of Ron, w C [R(A) + R(-A) - 2 R(0)] / 8,
+is about -130 dB at tt and does not bind. The budget is therefore 630 ohm, and the switch's 84 to 132 ohm use a
+fifth of it. Rows switch_ron (630 ohm) and switch_ron_spread (63 ohm) hold it; the second checks the 10%
+assumption directly.
+
+With xboost at a tenth of its area the boost falls to 0.82 to 0.91 V, and the
+largest on-resistance reads 373, 1055, 888 and 260 ohm (tt, ss_cold, ss_hot, ff_hot), so switch_ron catches it
+at ss_cold and ss_hot. Its change over the range, 136 to 855 ohm, is far past the 10% the budget assumes, and
+switch_ron_spread catches it at every corner.
+
+1.30 Model against the transistors after the hold-lead change
+-------------------------------------------------------------
+
+With p2 held until the loaded hold has fallen and
+the 200 fF route on hold and holdb, the model read 86.80 dB at tt against 80.87 dB on the transistors (reltol
+1e-5), 5.9 dB apart against the 3 dB allowed. The transistors had moved little (81.76 dB before the change at the
+same reltol). The model had moved by 4.5 dB.
+
+The model's THD deck was rerun at tt with the inner nodes saved. The output
+difference 0.5 ns before hold falls reads 99.0 dB, and the ADC sample 1 ns after it 80.9 dB, so the whole
+distortion comes from the ADC switch opening and none from the hold settling, the flip switch or the read time.
+The ADC capacitor is within 8 uV of its final value 0.3 ns after hold falls, and p2 falls 1.09 ns after hold, so
+the flip switch's release no longer reaches it. The step that the switch leaves on its capacitor is -19.3 mV at
+0.55 V and -19.7 mV at 1.05 V on each side, and its differential third-order
+part at full scale is -158 uV, which alone gives -82 dB.
+
+The model's ADC-switch deck drove the two switches from thrum_phase, with
+edges that match the circuit's (hold falls in 0.205 ns in both), but stood each output on a fixed 1.5 kohm and
+400 fF. Its third-order step was -73 uV, half of the circuit's. With an ideal source in place of the output, the
+deck and the whole circuit with an ideal buffer ahead of each ADC switch agree (-11.6 and -15.1 uV, step
+-10.3 mV), so the switch and its drive are right and the error lies in the node that the switch opens against.
+The deck had none of the OTA's own output devices on that node. Their capacitance, 125 to 160 fF a side, grows
+by 8 fF towards 0.55 V (at 1 GHz). With thrum_ota added to the old deck on its outputs, inputs held at vcmi, the
+third-order step became -167 uV and the model 80.65 dB, close to the circuit. Neither a common mode left
+unrestored (-66 uV) nor 200 fF more linear capacitance (-65 uV) did so, and a behavioural source in place of the
+same resistor moved the step by 16 uV. The step therefore comes from the switch's charge splitting against the
+OTA's nonlinear output node, and it moves with every other load on that node (with the CMFB added as well, the
+same deck read -124 uV). The old deck's agreement on main (82.31 against 81.76 dB) was partly chance, as
+section 1.22 already found for the range of output impedance.
+
+The ADC switch's step is now taken from the whole circuit. The deck runs the THD bench's fixture and
+clock with a DC staircase of 11 levels a side (0.55 to 1.05 V), one per cycle, stepped in hold, and reads the
+step and the hold width as before. It takes 50 s at tt, as long as the old deck. The model then reads 80.36 dB
+against 80.87 dB (0.52 dB), and 80.33 dB at reltol 1e-6. At ss_cold the model reads 80.75 dB and the
+transistors 80.77 dB at reltol 1e-5. The tracking, hold and settling terms keep their own
+block decks. The planted case boost_bottom_grounded reads 51.44 dB on model_blocks (caught, 51.26 dB before),
+and boost_cap_small 76.06 dB (missed as before, 75.95 dB).
+
+The figures are from signoff sim of the model, model_blocks and thd decks on the schematic core (commit 5cf12e2).
 
 2. Block benches
 ================
