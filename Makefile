@@ -49,7 +49,7 @@ plot: layout
 datasheet:
 	env PYTHONPATH=. $(PYTHON) doc/plots.py build/signoff/thrum/spec doc/plots \
 	  --source "signoff run on commit $(REVISION)"
-	@for name in thrum thrum_core; do \
+	@for name in thrum thrum_core thrum_core_rc; do \
 	  $(PYTHON) doc/characteristics.py signoff/$$name.toml build/signoff/$$name \
 	    doc/tables/characteristics/$$name.rst --source "signoff run on commit $(REVISION)" || exit 1; \
 	done

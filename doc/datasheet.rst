@@ -151,7 +151,9 @@ The corners of the specification's ranges are listed in the table below.
      - resistors and capacitors low
 
 The block benches were also run once at the crossings of these ranges (fast and hot at 1.62 V, slow and cold with
-the passives low, typical with the passives high and low). The design notes record those runs.
+the passives low, typical with the passives high and low, fast and cold at 1.98 V), and at the two ends of the bias
+current's tolerance (17 uA slow and hot at 1.62 V, 23 uA fast and cold at 1.98 V). The design notes record those
+runs.
 
 4. Electrical characteristics
 =============================
@@ -171,13 +173,19 @@ The drawn core's own configuration holds its phase margin in hold, as in the tab
 
 .. include:: tables/characteristics/thrum_core.rst
 
-Three rows stay open in signoff/pending, which CI prints. vcm is pushed by up to about 360 mV at start-up
-(limit 50 mV, the project's own row), because the CMFB preset returns the OTA's start-up current imbalance through
-it. The largest voltage on a switch device exceeds the supply by 0.4%, because the switch's control input rings
-below ground through the testbench's 200 ohm drive. The drawn core's own phase margin row is met on the extracted
-core, but signoff judges that configuration only on the schematic while the other blocks of its bench are
-undrawn, so the same bench in the main configuration stands in for it. The planted case boost_cap_small is also
-listed as a miss of the model's THD row (section 8).
+The drawn core's systematic offset with its wire resistance extracted is given in the table below.
+
+.. include:: tables/characteristics/thrum_core_rc.rst
+
+Two rows stay open in signoff/pending, which CI prints. The largest voltage on a switch device or its driver
+exceeds the supply by up to 3.3% when thrum_phase drives the switches, because each driver stage's input rings
+past the rail at its own edge and onb overshoots at turn-off (0.5% behind the bench's 200 ohm). The drawn core's
+own phase margin row is met on the extracted core, but signoff judges that configuration only on the schematic
+while the other blocks of its bench are undrawn, so the same bench in the main configuration stands in for it.
+The planted case boost_cap_small is also listed, as a miss of the model's THD row (section 8).
+
+The offset's mean over the mismatch run is given beside its sigma (row offset_mean), and the systematic offset of
+the drawn core with its wire resistance extracted has a row of its own in the configuration thrum_core_rc.
 
 The main curves of the same run, all at tt, are shown below: the spectrum of the 64 held samples of the THD
 bench, the settling of a full-scale step in hold, the offsets of the 50 mismatch samples against the budget's
@@ -239,8 +247,9 @@ specification's 25%. Its worst corner is ff_hot, at 1.57 mV.
 
 The clock's high half is track and its low half is hold. thrum_phase makes p1 (track), p2 (hold) and p1e, which
 opens the top-plate switches ahead of p1 so that the sampled charge does not depend on the input. The ADC's hold
-phase is buffered from the clock itself, so it falls ahead of p2 and the ADC switch opens before p1 closes the
-output short. With run low the generator parks in track and the CMFB holds its preset. A rising run is released
+phase is buffered from the clock itself and drives up to 200 fF of route on each of hold and holdb. p2 falls only
+after a delayed copy of hold has fallen, so the ADC switch opens at least 0.5 ns before the flip switches, and
+before p1 closes the output short. With run low the generator parks in track and the CMFB holds its preset. A rising run is released
 on the next rising clock edge, so the first hold is always a whole one. The delays at each corner, from the
 block bench phase_timing on the schematic, are given in the table below.
 
@@ -332,8 +341,11 @@ drive en and run from sources with the same order of events.
 =============
 
 thrum_core (thrum_ota with thrum_cmfb) is drawn by layout/thrum_core.py with klayout.db. It measures 145.3 um
-by 132.0 um (19,177 um2). The input pair is common-centroid in two rows (ABBA over BAAB) with dummies at both
-ends, the sinks and top sources are interdigitated, and the CMFB capacitors are matched MIM units. The core is
+by 136.0 um (19,758 um2). The input pair is common-centroid in two rows (ABBA over BAAB) with dummies at both
+ends, the sinks and top sources are interdigitated, every unit of the pair and of the sinks faces the same way,
+and the CMFB capacitors are matched MIM units. The vdd and vss rails that carry the OTA's current are 4 um wide
+with third-metal straps along them, so the core's systematic offset with its wire resistance extracted stays
+within tens of microvolts (row core_systematic_offset, section 4). The core is
 clean in the kit's KLayout deck and in Magic's full rules, netgen matches it to the schematic, and its
 capacitance-only extraction replaces the schematic in every whole-circuit bench. The planted fault pair_swap (two
 units of the input pair exchanged) is caught by the project's own centroid test on the GDS. The picture below is
@@ -362,7 +374,7 @@ table below.
      - thrum_core (drawn), gain at 13 output levels, beta from the budget's operating point
    * - ADC switch opening
      - cubic fit of the step left on the ADC capacitor against the level
-     - thrum_bootsw driven by thrum_phase behind the OTA's output impedance
+     - the whole circuit with a DC staircase, where the switch opens against the OTA's nonlinear output node
    * - settling
      - slew at SR to the linear range, then exp(-t / tau), tau = 1 / (2 pi f_u beta)
      - thrum_core slew and unity-gain frequency, hold width from thrum_phase
@@ -454,9 +466,9 @@ without noise) and an SFDR of 80.7 dB.
 The planted fault boost_bottom_grounded wires the boost capacitor's bottom plate to vss, so the switches are no
 longer bootstrapped. The model then reads 51.3 dB and fails its THD row on the block simulations alone
 (model_blocks_thd), the short bench that the circuit faults are aimed at. A boost capacitor at a tenth of its area
-(boost_cap_small) is not caught: the model reads 76.0 dB and the transistors 70.2 dB, both above the limit, and the
-two disagree by 5.7 dB because the model's static on-resistance does not see the gate lag behind the input in
-track. It is listed as a miss.
+(boost_cap_small) is not caught by that row, because the model still reads 76.1 dB, and it is listed as a miss.
+The same patch is caught by the switch's on-resistance row (boost_cap_small_ron), whose largest on-resistance
+rises to 1055 ohm at ss_cold against a budget of 630 ohm.
 
 9. Not verified
 ===============
@@ -465,9 +477,11 @@ The following were not verified.
 
 - The noise is a .noise estimate of the track and hold networks combined, not a periodic noise analysis of the
   clocked circuit, and the devices are silent in every transient.
-- PSRR is taken at one frequency (1.09375 MHz), at tt only, over 20 mismatch samples.
-- Only the core is drawn. The other blocks are schematics with estimated wire loads, and the extraction holds
-  capacitance only.
+- Supply rejection is taken at tt only: 20 mV at 1.09375 MHz on vdd over 20 mismatch samples, on vss at the same
+  frequency and on vdd at 9.84375 MHz (aliased to the first bin) over six samples each.
+- Only the core is drawn. The other blocks are schematics with estimated wire loads. Every whole-circuit bench
+  extracts the core's capacitance only, and its wire resistance enters only the core's systematic offset bench
+  and one function run at tt (design notes, section 1.25).
 - The start-up bench co-simulates the sequencer's RTL, not its gate-level netlist on the kit's transistor models.
   The other whole-circuit benches emulate en and run with sources.
 - The model is compared with the transistors at tt only, and its PSRR figure has no mismatch. Its noise
