@@ -1,4 +1,4 @@
-.. Written by doc/tables.py from make blocks on commit 0aaf113; do not edit.
+.. Written by doc/tables.py from make blocks on commit 9fb9d86; do not edit.
 
 ============================= ===== ======= ====== ======
 Figure                        tt    ss_cold ss_hot ff_hot
