@@ -546,10 +546,10 @@ The figures are from signoff sim of the model, model_blocks and thd decks on the
 ================
 
 The block benches run by ``make blocks`` at the four corners gave the figures below (schematic), in a run on
-commit 0aaf113. ``doc/tables.py`` writes each table from that run.
+commit 9fb9d86. ``doc/tables.py`` writes each table from that run.
 
 The switch table gives the on-resistance of thrum_bootsw from 0.55 V to 1.05 V and the largest voltage across any
-pair of terminals of its devices (bench switch_ron).
+pair of terminals of its devices (bench switch_ron), the worse of the 200 ohm drive and thrum_phase's own stages.
 
 .. include:: tables/blocks/switch.rst
 
@@ -571,8 +571,11 @@ kept here and not in the pending list.
 
 ``make crossings`` runs the block benches once, outside CI, at the crossings of the specification's ranges: ff at
 85 C and 1.62 V with the passives low (ff_hot_low_vdd), ss at -40 C and 1.62 V with the passives low
-(ss_cold_rc_low), and tt with the passives high and low (tt_rc_high, tt_rc_low). Its run on commit 0aaf113 gave
-the tables below (schematic).
+(ss_cold_rc_low), tt with the passives high and low (tt_rc_high, tt_rc_low), and ff at -40 C and 1.98 V
+(ff_cold_high_vdd), where every gate-delay lead is shortest. It also runs at the two ends of the bias current's
+tolerance of 15%: 17 uA at ss, 85 C and 1.62 V with the passives high (ss_hot_ibias_low), and 23 uA at ff, -40 C
+and 1.98 V with the passives low (ff_cold_ibias_high). Its run on commit 9fb9d86 gave the tables below
+(schematic).
 
 .. include:: tables/crossings/switch.rst
 
@@ -580,8 +583,9 @@ the tables below (schematic).
 
 .. include:: tables/crossings/ota.rst
 
-Every block works at the four crossings. Two figures fall short of a target there. The switch's largest voltage
-is 1.003 to 1.004 times the supply, as at the locked corners (row switch_stress, pending). The OTA's folding
+Every block works at the seven crossings. The hold lead on p2 is shortest at ff_cold_high_vdd (0.78 ns, against
+0.5 ns). Two figures fall short of a target there. The switch's largest voltage is 1.019 to 1.039 times the
+supply, as at the locked corners (row switch_stress, pending). The OTA's folding
 node follows the poly resistor of its bias, so with the passives low it falls to 0.26 V and the least saturation
 margin to 94 mV (ss_cold_rc_low), under the plan's 100 mV target, while the gain stays at least 59.8 dB. No row of
 the specification depends on that margin, so it is recorded here.
