@@ -42,7 +42,7 @@ thrum_th is the whole track-and-hold. Its ports are listed in the table below.
 | voutp, voutn | out | held output, to the ADC input switch |
 | hold, holdb | out | buffered hold phase for the ADC switch, falls ahead of the output short |
 | clk | in | sample clock, high is track |
-| ibias | in | 20 uA bias current |
+| ibias | in | 20 uA bias current, tolerance 15% |
 | en | in | bias enable |
 | run | in | phases run when high, park in track and preset the CMFB when low |
 | vcm, vcmi | in | output common mode (0.8 V) and OTA input common mode (0.5 V) |
@@ -136,8 +136,9 @@ with NumPy, Matplotlib and pytest, and `signoff`, the project's sign-off tool. E
 names was served, so none was replaced. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item is listed in `signoff/pending`.
 
-The main job draws the core and simulates the whole circuit, the model and the sequencer at typical, then prints
-its table of results:
+The main job draws the core and simulates the whole circuit, the model and the sequencer at typical. Every bench
+runs even when an earlier one misses a row, each bench's table is printed with the status of every row, and the
+job exits non-zero after the tables if a bench missed a row or failed:
 
 ```
 make sim
@@ -157,7 +158,7 @@ Other targets are listed in the table below. CI runs `.ci/run`, which installs w
 | `make layout` | writes `build/gds/thrum_core.gds` |
 | `make plot` | redraws `doc/thrum_core.png` from the layout |
 | `make blocks` | block benches at the four corners, and their tables in `doc/tables/blocks` |
-| `make crossings` | block benches at the crossings of the specification's ranges, and their tables in `doc/tables/crossings` |
+| `make crossings` | block benches at the crossings of the specification's ranges and at the ends of the bias current's tolerance, and their tables in `doc/tables/crossings` |
 | `make linearity` | the model's full-scale ramp (INL in LSB of 10 bits) and its 4096-sample spectrum at tt |
 | `make logic` | the sequencer's testbench and reset test in Icarus |
 | `make flow` | the sequencer through the stock OpenROAD flow, with its slack at the slow and fast corners |
