@@ -44,8 +44,8 @@ xpttn rtn p1b vcmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 p
 * ------------------------------------------------------------------
 * Preset while run is low
 * ------------------------------------------------------------------
-* holds the sense capacitors near vcm - vbn_ref, so the loop starts within
-* 0.4 V of its final state and settles in 7 cycles
+* holds the sense capacitors near vcm - vbn_ref and the outputs near vcm,
+* so the loop settles within 5 cycles of run
 xrin runb run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrip runb run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -58,15 +58,23 @@ xnson outn runb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.12
 xpson outn run  vcm vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * output clamps to vss
-* With the gate on vcm while run is low, an output more than a PMOS
-* threshold above vcm sheds the start-up excess to vss and not into the
-* preset. The gate sits at vdd while run is high.
+* With the gate one PMOS threshold below vcm while run is low, each clamp
+* takes the output's start-up excess to vss and holds it near vcm, where
+* the weak preset alone cannot. The gate sits at vdd while run is high.
 xclampp vss clampg outp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 xclampn vss clampg outn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
 
-* clamp gate to vcm through a few uA, so the gate charge reaches vcm slowly
-* at en and run falling
-xcgn    clampg runb vcm vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clamp gate reference, a clamp replica from vcm
+* The sink's gate is on vcm, not on a bias line, so the reference is in
+* place before en rises. It runs at every state of run, so vcm sees no
+* step of load at run. The clamp gate's charge at run falling leaves
+* through the sink to vss, not into vcm. The replica is two clamp fingers,
+* so a clamp with its output at vcm passes five times the sink current.
+xrep    clampref clampref vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xrsink  clampref vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clamp gate to the reference while run is low, to vdd while it is high
+xcgn    clampg runb clampref vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcgoff  clampg runb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vcmfb to vbn_ref

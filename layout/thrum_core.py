@@ -26,6 +26,8 @@ HOLDN   = dict(device="nfet_lvt", w=0.42, l=2,  nf=1)
 HOLDP   = dict(device="pfet_lvt", w=0.42, l=2,  nf=1)
 CLAMP   = dict(device="pfet_lvt", w=20,  l=0.35, nf=10)
 CLAMPG  = dict(device="nfet_lvt", w=0.42, l=1,  nf=1)
+REPLICA = dict(device="pfet_lvt", w=4,   l=0.35, nf=2)
+REPSINK = dict(device="nfet",     w=0.42, l=4,  nf=1)
 INVN    = dict(device="nfet",     w=0.5, l=0.15, nf=1)
 INVP    = dict(device="pfet",     w=1,   l=0.15, nf=1)
 CAP     = 6.9
@@ -486,13 +488,13 @@ def build():
     # CMFB: switches, then capacitors
     # ------------------------------------------------------------------
 
-    switchn_edge = channel(["|", "run", "runb", "p2", "p1"], vss_rail[0], span=switch_half) - gap
+    switchn_edge = channel(["|", "run", "runb", "p2", "p1", "vcm"], vss_rail[0], span=switch_half) - gap
     switch_mid = channel([("rbp", "rbn"), ("rtp", "rtn"), ("outp", "outn"), "vcm", "vcmfb", "vbn_ref", "runb",
-                          "clampg", "vss"],
+                          "clampg", "vss", "clampref"],
                          switchn_edge - finger(PRESETN) - 0.8)
     switchp_edge = switch_mid - 0.8 - finger(PRESETP)
     switch_taps = {"p": switchn_edge - finger(PRESETN) - 2.0, "n": switch_mid + 1.2}
-    y = channel(["p1b", "p2b", "run", "runb", "clampg", "|"], switchp_edge - gap, span=switch_half)
+    y = channel(["p1b", "p2b", "run", "runb", "clampg", "clampref", "|"], switchp_edge - gap, span=switch_half)
     cmfb_vdd = (y - 0.6 - RAIL, y - 0.6)
     drawing.rail("vdd", *cmfb_vdd, -outer, outer, "n")
     cap_top = cmfb_vdd[0] - 2.5
@@ -517,15 +519,21 @@ def build():
     drawing.row([(INVN, "run", "vss", "runb", False)], switchn_edge, False, start=x)
     drawing.row([(INVP, "run", "vdd", "runb", False)], switchp_edge, True, start=x)
 
-    # output clamps and their gate, on vcm while run is low and at vdd while it is high
+    # output clamps and their gate, on the replica while run is low and at vdd while it is high
     x = snap(x + unit_width(INVP) + 0.8)
-    drawing.row([(CLAMPG, "runb", "clampg", "vcm", False)], switchn_edge, False, start=x)
+    drawing.row([(CLAMPG, "runb", "clampg", "clampref", False)], switchn_edge, False, start=x)
     x = snap(x + unit_width(CLAMPG) + 0.8)
     drawing.row([(INVP, "runb", "vdd", "clampg", False)], switchp_edge, True, start=x)
     x = snap(x + unit_width(INVP) + 0.8)
     drawing.row([(CLAMP, "clampg", "outn", "vss", False)], switchp_edge, True, start=x)
     x = snap(start - 1.2 - unit_width(CLAMP))
     drawing.row([(CLAMP, "clampg", "outp", "vss", False)], switchp_edge, True, start=x)
+
+    # clamp replica and its sink, left of the outp clamp with no column above or below theirs
+    x = snap(x - 1.2 - unit_width(REPLICA))
+    drawing.row([(REPLICA, "clampref", "vcm", "clampref", False)], switchp_edge, True, start=x)
+    x = snap(x - 1.0 - unit_width(REPSINK))
+    drawing.row([(REPSINK, "vcm", "vss", "clampref", False)], switchn_edge, False, start=x)
 
     for index, (top_net, bottom_net) in enumerate(CAPS):
         drawing.mim(snap(-caps_half + 0.3 + index * step), snap(cap_top - CAP), top_net, bottom_net,
@@ -572,7 +580,9 @@ def build():
     drawing.riser("run", switch_half - 1.0, vss_rail[0], cmfb_vdd[1])
     drawing.riser("runb", switch_half - 2.0, vss_rail[0], cmfb_vdd[1])
     drawing.riser("vss", -(switch_half - 1.0), switch_mid, vss_rail[1])
-    drawing.riser("clampg", switch_half - 3.0, cmfb_vdd[1], switch_mid + 2.0)
+    drawing.riser("clampg", switch_half - 3.0, cmfb_vdd[1], switch_mid + 3.0)
+    drawing.riser("vcm", -(switch_half - 2.0), vss_rail[0], switch_mid)
+    drawing.riser("clampref", -(switch_half - 3.0), cmfb_vdd[1], switch_mid + 3.0)
     drawing.strap("vdd", -outer, -outer + RAIL, cmfb_vdd[0], vdd_rail[1])
     drawing.strap("vdd", outer - RAIL, outer, cmfb_vdd[0], vdd_rail[1])
 
