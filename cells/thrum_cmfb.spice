@@ -68,9 +68,9 @@ xclampn vss clampg outn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=10 ad=2.9
 * The sink's gate is on vcm, not on a bias line, so the reference is in
 * place before en rises. It runs at every state of run, so vcm sees no
 * step of load at run. The clamp gate's charge at run falling leaves
-* through the sink to vss, not into vcm. The replica is two clamp fingers,
-* so a clamp with its output at vcm passes five times the sink current.
-xrep    clampref clampref vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* through the sink to vss, not into vcm. The replica is four clamp fingers,
+* so a clamp with its output at vcm passes 2.5 times the sink current.
+xrep    clampref clampref vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 xrsink  clampref vcm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * clamp gate to the reference while run is low, to vdd while it is high
