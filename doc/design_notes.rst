@@ -395,11 +395,52 @@ on the schematic at tt unless stated.
    with 10 um clamps gave 21.6, 13.7 and 29.8 mV (tt, ss_cold, ff_hot) and with 20 um clamps 18.3 mV at tt and
    25.2 mV at ff_hot, the adopted sizes.
 
-The figures of the adopted preset are from signoff sim of the startup bench on the extracted core at the four
-corners (commit a615d9b). The function deck at tt held an error of 2.242 mV against 2.239 mV before, the loop
+These figures are from signoff sim of the startup bench on the extracted core at the four corners (commit
+a615d9b). The function deck at tt held an error of 2.242 mV against 2.239 mV before, the loop
 bench at ss_cold kept 80.6 degrees differential and 90.5 degrees common-mode phase margin, and the THD at tt read
 84.77 dB. Once vbnc is up, thrum_bias's sense inverter draws 0.94 uA at ff_hot and under 5 nA at the other
 corners (bias block alone, with estimated loads).
+
+The weak preset then left the outputs 0.15 to 0.4 V above vcm at run, and the first samples of the THD bench
+(cycle 8) still carried the common-mode start-up: at ss_cold the first held common mode was 53.1 mV off, and the
+bench's check of a working circuit stopped it. The function deck failed the same way at three of the crossings.
+The clamps' gate therefore moved from vcm to a replica.
+
+The clamps' gate now comes from a replica, so the preset holds the outputs near vcm and not a PMOS threshold
+above it. A PMOS of the clamps' type and length (8/0.35 um, four clamp fingers) runs as a diode from vcm into
+clampref, and a 0.42/4 um NMOS whose gate is on vcm sinks 0.4 to 1.0 uA from it to vss (ss_cold to ff_hot). clampref thus sits
+one PMOS threshold below vcm (0.415 V at tt on the extracted core) and tracks it over process and temperature.
+While run is low the clamp gate is joined to clampref through the 0.42/1 um switch, so a clamp whose output sits
+at vcm passes 2.5 times the sink current, and any start-up excess above that goes to vss. The sink's gate is on
+vcm and not on a bias line, so clampref is in place while en is low and before the bias comes up. The replica runs
+at every state of run, so vcm sees no change of load at run. At run falling the clamp gate's charge lands on
+clampref, whose replica then turns off, and leaves through the sink to vss.
+
+On the extracted core vcm moved by at most 14.9, 7.9, 8.5 and 23.7 mV (tt, ss_cold, ss_hot, ff_hot) over the
+three transitions of the start-up bench, and both starts settled within 5 cycles (4, 5, 5 and 4). The output
+common mode sat 13 mV below vcm at run (tt). The THD bench's first sample (cycle 8) held 0.7937 V at ss_cold and
+0.7854 V at tt, within 4.0 and 1.7 mV of the run's mean, where it was 53.1 mV off at ss_cold before. THD read
+81.02 dB (ss_cold) and 84.12 dB (tt), and the core's systematic offset at tt read -0.019 mV.
+
+The following were tried on the way, in scratch copies of the project with the startup bench on the schematic.
+
+1. A replica of two clamp fingers (4/0.35 um) fed from a 1/2.4 um sink on vbn_ref, with a 20/2 um PMOS capacitor
+   on clampref to take the clamp gate's charge at run falling, moved vcm by 30.2 mV at tt and 46.0 mV at ff_hot,
+   and the first start took 6 cycles at tt. With no current while en is low, clampref sat at 2.17 V before en (it is
+   coupled to the well and vdd during the supply ramp and nothing pulls it down), so the clamps were off at en and the capacitor took about
+   300 ns after en to bring clampref down.
+2. The same without the capacitor settled in 4 cycles but still moved vcm by 30.1 mV at tt at the first en, for
+   the same reason (clampref at 1.36 V and the clamp gate at 1.66 V before en). The fall with en and run together
+   gave 17.5 mV.
+3. With the sink's gate on vcm (0.42/4 um) the reference is set before en. With the two-finger replica
+   (commit fb91462) vcm moved by 14.9, 7.9, 8.5 and 23.6 mV on the extracted core, but the clamps at vcm passed
+   five times the sink current and pulled the outputs 38 mV (tt) and 65 mV (ff_hot) below vcm at run, and vcm
+   itself sagged by 2.2 and 4.6 mV while run was low, because the weak preset fed the difference from vcm. Four
+   fingers halved that current (the adopted size).
+
+These figures are from signoff sim of the startup, thd and core_offset benches on the extracted core (commit
+bc9a98a). The offset bench reads to cycle 17, as set for the earlier preset, because a shorter window was not
+rerun.
 
 1.27 PSRR on the schematic and the extracted core
 -------------------------------------------------
