@@ -105,7 +105,7 @@ The pins of thrum_th are listed in the table below. The sequencer's pins follow 
      - phases run when high, park in track and preset the CMFB when low
    * - vcm, vcmi
      - in
-     - output common mode (0.8 V) and OTA input common mode (0.5 V), decoupled on chip by 2 pF each
+     - output common mode (0.8 V) and OTA input common mode (0.5 V), decoupled on chip by 2 pF each; vcm also feeds the CMFB preset's replica, 0.4 to 1.0 uA at every state of en and run
    * - vdd, vss
      - supply
      - 1.8 V

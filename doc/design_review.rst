@@ -139,7 +139,7 @@ whose cover is not built yet says so.
    * - R-10
      - With en and run falling together, as the sequencer clears them, the function deck moved vcm by 55 to 79 mV, and at en rising the preset returned the OTA's start-up imbalance through vcm (196 to 362 mV). vcm is shared with the ADC.
      - serious
-     - The output preset switches are weak (0.42/2 um) and two PMOS clamps take the outputs' excess current to vss while run is low, with their gate reaching vcm through a small switch (design notes, section 1.26). The common mode now starts up to 0.4 V off and settles in 6 to 7 cycles, and the offset bench reads to cycle 17.
+     - The output preset switches are weak (0.42/2 um) and two PMOS clamps take the outputs' excess current to vss while run is low. Their gate sits one PMOS threshold below vcm, on a replica that draws under 1 uA from vcm (design notes, section 1.26). vcm moves by at most 23.7 mV (ff_hot) and the common mode settles within 5 cycles.
      - The project's row vcm_push at every corner, now the worst of en rising, en and run falling, and a second en, with cm_startup and cm_startup_offset taken over both starts (bench startup with the co-simulated sequencer).
    * - R-11
      - hold fell only 0.17 to 0.28 ns ahead of p2, and a route of about 200 fF on hold and holdb uses that lead up, so the flip switch opens while the ADC still samples. With the route alone the THD at ss_hot fell from 80.9 to 63.6 dB.
