@@ -631,17 +631,18 @@ node follows the poly resistor of its bias, so with the passives low it falls to
 margin to 94 mV (ss_cold_rc_low), under the plan's 100 mV target, while the gain stays at least 59.8 dB. No row of
 the specification depends on that margin, so it is recorded here.
 
-The same run took the whole circuit through the function and loop benches at the four crossings, with the
-extracted core and the other blocks as schematics. The table gives the figures, each against the row that holds it
-at the locked corners.
+The whole circuit went through the function and loop benches at the seven crossings in a run on commit cbd3969,
+with the extracted core and the other blocks as schematics. The table gives the figures, each against the row
+that holds it at the locked corners.
 
-======================================= ============== ============== ========== =========
-Figure                                  ff_hot_low_vdd ss_cold_rc_low tt_rc_high tt_rc_low
-======================================= ============== ============== ========== =========
-Held error over the staircase (mV)      2.74           2.10           2.14       2.44
-Differential phase margin in hold (deg) 78.9           78.6           80.7       78.6
-Common-mode phase margin in hold (deg)  88.4           90.0           89.5       88.6
-======================================= ============== ============== ========== =========
+======================================= ======= ======= ======= ======= ======= ========= ==========
+Figure                                  ff_hot  ss_cold tt_rc   tt_rc   ff_cold ss_hot    ff_cold
+                                        low_vdd rc_low  high    low     high    ibias_low ibias_high
+======================================= ======= ======= ======= ======= ======= ========= ==========
+Held error over the staircase (mV)      1.07    0.50    0.89    0.61    0.83    0.61      0.86
+Differential phase margin in hold (deg) 79.2    78.9    80.9    78.9    79.1    80.5      79.2
+Common-mode phase margin in hold (deg)  88.0    89.5    89.1    88.1    88.4    88.6      88.9
+======================================= ======= ======= ======= ======= ======= ========= ==========
 
 Every figure meets its row (held error at most 5 mV, both margins at least 60 degrees).
 
