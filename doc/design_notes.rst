@@ -653,7 +653,9 @@ The table gives every row of ``signoff/thrum.toml`` on the schematic core beside
 worst corner or mismatch sample. The extracted figures come from the sign-off inside ``.ci/run`` on a clean clone
 of commit 04db6c5, and the schematic ones from ``signoff sim`` of the same benches with ``--schematic`` on the
 same cells (commit 04db6c5). The drawn cells' schematics hold no estimated wire loads, because LVS refuses ideal
-elements, so the schematic core here has none. The other blocks are schematics in both runs.
+elements, so the schematic core here has none. The other blocks are schematics in both runs. The comparison
+was not rerun after the changes of sections 1.25 to 1.30, so the vcm, phase and switch rows below are those of
+commit 04db6c5, and the datasheet gives the present figures.
 
 ==================================================== ============= ================ ================
 Row                                                  Limit         Schematic        Extracted core
