@@ -158,7 +158,7 @@ runs.
 4. Electrical characteristics
 =============================
 
-Every figure in this section comes from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit e7675a0.
+Every figure in this section comes from the ``signoff run`` inside ``.ci/run`` on a clean clone of commit af23dc5.
 The whole-circuit benches simulate the extracted core with the other blocks as schematics, which signoff reports
 as "met on the schematic" because not every block is drawn. The block benches and the budget run on schematics,
 and the model rows come from the Python model of section 8. Each row is judged at the four corners of section 3
@@ -184,8 +184,30 @@ own phase margin row is met on the extracted core, but signoff judges that confi
 while the other blocks of its bench are undrawn, so the same bench in the main configuration stands in for it.
 The planted case boost_cap_small is also listed, as a miss of the model's THD row (section 8).
 
-The offset's mean over the mismatch run is given beside its sigma (row offset_mean), and the systematic offset of
-the drawn core with its wire resistance extracted has a row of its own in the configuration thrum_core_rc.
+The offset's mean over the mismatch run is given beside its sigma in the table below. Each corner draws the same
+50 seeds, so the four means move together. A mean of 0.47 to 0.51 mV lies within two standard errors (0.27 mV for
+50 samples of a 1.9 mV sigma) of zero, while the drawn core alone holds 0.02 mV of systematic offset with its
+wire resistance extracted (row core_systematic_offset).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Offset over 50 mismatch samples (mV)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - sigma
+     - 1.91
+     - 1.95
+     - 1.88
+     - 1.93
+   * - mean
+     - 0.48
+     - 0.51
+     - 0.47
+     - 0.50
 
 The main curves of the same run, all at tt, are shown below: the spectrum of the 64 held samples of the THD
 bench, the settling of a full-scale step in hold, the offsets of the 50 mismatch samples against the budget's
@@ -341,7 +363,7 @@ drive en and run from sources with the same order of events.
 =============
 
 thrum_core (thrum_ota with thrum_cmfb) is drawn by layout/thrum_core.py with klayout.db. It measures 145.3 um
-by 136.0 um (19,758 um2). The input pair is common-centroid in two rows (ABBA over BAAB) with dummies at both
+by 138.4 um (20,107 um2). The input pair is common-centroid in two rows (ABBA over BAAB) with dummies at both
 ends, the sinks and top sources are interdigitated, every unit of the pair and of the sinks faces the same way,
 and the CMFB capacitors are matched MIM units. The vdd and vss rails that carry the OTA's current are 4 um wide
 with third-metal straps along them, so the core's systematic offset with its wire resistance extracted stays
@@ -399,45 +421,45 @@ are given in the table below. The transistors' THD is compared at tt only.
      - ss_hot
      - ff_hot
    * - THD, 64 samples (dB)
-     - 82.32
-     - 79.25
-     - 82.32
-     - 81.25
+     - 81.42
+     - 81.89
+     - 77.39
+     - 77.69
    * - THD of the transistors, reltol 1e-5 (dB)
-     - 82.32
+     - 82.62
      - not run
      - not run
      - not run
    * - SNDR, 4096 samples (dB)
-     - 63.32
-     - 64.98
-     - 62.95
-     - 61.95
+     - 63.38
+     - 65.13
+     - 62.90
+     - 61.96
    * - settling to 0.1% from hold start (ns)
-     - 20.3
-     - 19.7
-     - 24.3
      - 20.5
+     - 19.9
+     - 24.5
+     - 20.7
    * - gain error (%)
-     - 0.43
-     - 0.34
-     - 0.44
-     - 0.45
+     - 0.12
+     - 0.07
+     - 0.09
+     - 0.15
    * - offset sigma, from the budget (mV)
      - 1.71
      - 1.67
      - 1.70
      - 1.75
    * - output noise (uV rms)
-     - 240
-     - 195
-     - 250
-     - 281
+     - 238
+     - 194
+     - 249
+     - 279
    * - PSRR, nominal devices (dB)
-     - 85.6
-     - 87.4
-     - 84.9
-     - 84.3
+     - 103.8
+     - 101.8
+     - 101.3
+     - 104.2
    * - switch on-resistance (ohm)
      - 82 to 88
      - 78 to 85
@@ -449,15 +471,15 @@ are given in the table below. The transistors' THD is compared at tt only.
      - 66.9, 59.7
      - 64.9, 63.3
    * - unity-gain frequency (MHz)
-     - 84.0
-     - 90.9
-     - 67.8
-     - 81.6
+     - 83.2
+     - 90.2
+     - 67.3
+     - 80.9
    * - slew rate (V/us)
-     - 73.6
-     - 68.1
-     - 65.0
-     - 78.5
+     - 72.9
+     - 67.5
+     - 64.4
+     - 77.8
 
 ``make linearity`` (model bench at tt, commit 98a1f50) printed an integral nonlinearity of the full-scale ramp of
 0.061 LSB of 10 bits, and for 4096 samples of a 1.0962 MHz tone an SNDR of 63.3 dB, a THD of 80.4 dB (82.3 dB

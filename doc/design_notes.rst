@@ -313,6 +313,16 @@ core's configuration followed, about 2 min. The model bench now runs its THD dec
 circuit faults are aimed at the model without that deck (row model_blocks_thd, about 60 s), and the two
 configurations run side by side. The next run (commit e7675a0) took 29 min 0 s with the same figures.
 
+The run on commit af23dc5 took 51 min 48 s, 22 min over the aim. Its run folders account for about 380 minutes of
+one thread on a loaded machine, where the run on e7675a0 used 214 CPU minutes, so no schedule on 8 cores brings it
+to 30 min. The additions are the supply rejection bench on vss and the aliased tone (six runs of both fixtures,
+66 min), the start-up bench's disable and second start (25 min, about twice the single start), and the offset
+bench's read window to cycle 17 (the 200 runs took 164 min). Each run also took about 40% longer than alone,
+because three configurations and their extractions share the cores: a psrr_supply run took 6.7 min in a run of
+two at a time and 11 min here. The supply bench ran last, alone for 11 min with two cores idle. Splitting its two
+fixtures into separate benches would halve that tail, and a read window back at cycle 15, which the replica preset
+may allow, would save about 18 min of CPU. Neither was run.
+
 1.25 Offset from wire resistance in the core
 --------------------------------------------
 
