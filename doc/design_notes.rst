@@ -593,6 +593,15 @@ and boost_cap_small 76.06 dB (missed as before, 75.95 dB).
 
 The figures are from signoff sim of the model, model_blocks and thd decks on the schematic core (commit 5cf12e2).
 
+1.31 Main job stopped at the first miss
+---------------------------------------
+
+``make sim`` on a clean clone stopped after the start-up bench with make's Error 1, because that bench's vcm_push
+row was missed, and never ran the offset, budget, model and logic benches or printed its table. The target now
+runs every bench, prints every bench's table with the status of each row, and exits non-zero after the tables,
+naming the benches that missed or failed. Its run on a clean clone of commit 01564f3 took 16 min
+14 s and missed nothing.
+
 2. Block benches
 ================
 
