@@ -4,6 +4,8 @@ Thrum phase generator timing
 * Edge timing and parking of thrum_phase
 * ------------------------------------------------------------------
 
+.include $ROOT/benches/phase_loads.spice
+
 vdd  vdd  0 {vdd}
 vsw  vsw  0 {vdd}
 vcm  vcm  0 0.8
@@ -26,53 +28,25 @@ xdut clk run p1 p1b p1e p2 p2b hold holdb vdd 0 thrum_phase
 
 * Each phase drives the devices that it drives in thrum_th, with their
 * sources and drains on vcm, and an estimate of its wiring.
+xloads   p1 p1b p1e p2 p2b hold holdb vcm vsw thrum_phase_loads
 
-* p1 and p1b: input switches, output short, CMFB track switches
+* input switches on p1 and p1b
 xinput1  vcm     sample1 p1  p1b  vsw 0   thrum_bootsw
 xinput2  vcm     sample2 p1  p1b  vsw 0   thrum_bootsw
 cinput1  sample1 0       2p
 cinput2  sample2 0       2p
-xshortn  vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshortp  vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrackn1 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackn2 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackn3 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackn4 vcm     p1      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp1 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp2 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp3 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp4 vcm     p1b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwirep1  p1      0       30f
-cwirep1b p1b     0       30f
 
-* p1e: top-plate switches
-xtopp    vcm     p1e     vcm 0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtopn    vcm     p1e     vcm 0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwirep1e p1e     0       20f
-
-* p2 and p2b: flip switches, CMFB hold switches
+* flip switches on p2 and p2b
 xflip1   vcm     flip1   p2  p2b  vsw 0   thrum_bootsw
 xflip2   vcm     flip2   p2  p2b  vsw 0   thrum_bootsw
 cflip1   flip1   0       2p
 cflip2   flip2   0       2p
-xholdn1  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdn2  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdn3  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdn4  vcm     p2      vcm 0    sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp1  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp2  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp3  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp4  vcm     p2b     vcm vsw  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwirep2  p2      0       30f
-cwirep2b p2b     0       30f
 
-* hold and holdb: converter switches at the end of their route
+* converter switches on hold and holdb
 xadc1    vcm     adc1    hold holdb vsw 0 thrum_bootsw
 xadc2    vcm     adc2    hold holdb vsw 0 thrum_bootsw
 cadc1    adc1    0       1p
 cadc2    adc2    0       1p
-croute   hold    0       200f
-crouteb  holdb   0       200f
 
 .control
 set num_threads=1

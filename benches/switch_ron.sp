@@ -4,6 +4,8 @@ Thrum bootstrapped switch on-resistance
 * On-resistance, boost and terminal stress of thrum_bootsw
 * ------------------------------------------------------------------
 
+.include $ROOT/benches/phase_loads.spice
+
 vdd vdd 0 {vdd}
 
 * ------------------------------------------------------------------
@@ -50,31 +52,15 @@ vrun   run      0 pwl(0 0 6.4n 0 6.6n {vdd} 406.4n {vdd} 406.6n 0)
 vcm    vcm      0 0.8
 vswing swing    0 pwl(0 0.55 100n 0.55 100.5n 1.05 200n 1.05 200.5n 0.55 300n 0.55 300.5n 1.05)
 xphase clk run p1 p1b p1e p2 p2b hold holdb vdd 0 thrum_phase
+xloads p1 p1b p1e p2 p2b hold holdb vcm vdd thrum_phase_loads
 
-* p1 and p1b
+* input switches on p1 and p1b
 xinput   swing   sample  p1   p1b   vdd 0 thrum_bootsw
 xinput2  swing   sample2 p1   p1b   vdd 0 thrum_bootsw
 csample  sample  0       2p
 csample2 sample2 0       2p
-xshortn  vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshortp  vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtrackn1 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackn2 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackn3 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackn4 vcm     p1      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp1 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp2 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp3 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrackp4 vcm     p1b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwirep1  p1      0       30f
-cwirep1b p1b     0       30f
 
-* p1e
-xtopp    vcm     p1e     vcm  0     sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtopn    vcm     p1e     vcm  0     sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cwirep1e p1e     0       20f
-
-* p2 and p2b
+* flip switches on p2 and p2b
 * The flip switches close the sampled capacitors onto an output that
 * starts at vcm, as the shorted OTA output does.
 xflip    flip    sample  p2   p2b   vdd 0 thrum_bootsw
@@ -83,26 +69,14 @@ rflip    vcm     flip    1k
 rflip2   vcm     flip2   1k
 cflip    flip    0       1p
 cflip2   flip2   0       1p
-xholdn1  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdn2  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdn3  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdn4  vcm     p2      vcm  0     sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp1  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp2  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp3  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xholdp4  vcm     p2b     vcm  vdd   sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwirep2  p2      0       30f
-cwirep2b p2b     0       30f
 
-* hold and holdb, at the end of the route to the converter
+* converter switches on hold and holdb, at the end of their route
 xconvert  swing  adc     hold holdb vdd 0 thrum_bootsw
 xconvert2 swing  adc2    hold holdb vdd 0 thrum_bootsw
 cadc      adc    0       1p
 cadc2     adc2   0       1p
 radc      adc    vcm     10meg
 radc2     adc2   vcm     10meg
-croute    hold   0       200f
-crouteb   holdb  0       200f
 
 .control
 set num_threads=1
