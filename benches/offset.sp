@@ -31,8 +31,9 @@ let adccm = (v(adcp) + v(adcn)) / 2
 * ------------------------------------------------------------------
 * a hold is read only when its common mode is within 0.5 mV of the hold
 * before, so a start-up transient never passes for offset; the common
-* mode halves its error each cycle from up to 0.4 V after the weak
-* preset, so ss_cold needs up to cycle 16
+* mode halves its error each cycle. The window reaches cycle 17, set
+* when the outputs started up to 0.4 V off, and was kept after the
+* preset's replica brought them near vcm, because no shorter one was run
 let previous = -1
 let tprevious = 0
 let found = 0
