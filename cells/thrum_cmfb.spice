@@ -66,8 +66,9 @@ xclampn vss clampg outn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=10 ad=2.9
 
 * clamp gate reference, a clamp replica from vcm
 * The sink's gate is on vcm, not on a bias line, so the reference is in
-* place before en rises. It runs at every state of run, so vcm sees no
-* step of load at run. The clamp gate's charge at run falling leaves
+* place before en rises. It runs at every state of run; vcm's load still
+* falls when run rises, as the clamps stop drawing from vcm through the
+* preset switches. The clamp gate's charge at run falling leaves
 * through the sink to vss, not into vcm. The replica is four clamp fingers,
 * so a clamp with its output at vcm passes 2.5 times the sink current.
 xrep    clampref clampref vcm vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74

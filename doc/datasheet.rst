@@ -105,7 +105,7 @@ The pins of thrum_th are listed in the table below. The sequencer's pins follow 
      - phases run when high, park in track and preset the CMFB when low
    * - vcm, vcmi
      - in
-     - output common mode (0.8 V) and OTA input common mode (0.5 V), decoupled on chip by 2 pF each; vcm also feeds the CMFB preset's replica, 0.4 to 1.0 uA at every state of en and run
+     - output common mode (0.8 V) and OTA input common mode (0.5 V), decoupled on chip by 2 pF each; vcm also feeds the CMFB preset's replica (0.4 to 1.0 uA) and, while run is low, the output clamps through the preset switches, so its load then exceeds 1 uA
    * - vdd, vss
      - supply
      - 1.8 V
@@ -258,8 +258,8 @@ below, from the budget bench of the same run.
 
 The sinks carry the tail current and the output current, so their gm exceeds the pair's even at high overdrive,
 and their long channels keep their mismatch share under half of the pair's. The mismatch run of the whole circuit
-(50 fixed-seed samples at each corner, extracted core) gives 1.54 mV at tt, 0.90 of the budget, inside the
-specification's 25%. Its worst corner is ff_hot, at 1.57 mV.
+(50 fixed-seed samples at each corner, extracted core) gives 1.91 mV at tt, 1.12 of the budget, inside the
+specification's 25%. Its worst corner is ss_cold, at 1.95 mV.
 
 6. Timing
 =========

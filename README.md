@@ -45,7 +45,7 @@ thrum_th is the whole track-and-hold. Its ports are listed in the table below.
 | ibias | in | 20 uA bias current, tolerance 15% |
 | en | in | bias enable |
 | run | in | phases run when high, park in track and preset the CMFB when low |
-| vcm, vcmi | in | output common mode (0.8 V), which also feeds the preset's replica with under 1 uA, and OTA input common mode (0.5 V) |
+| vcm, vcmi | in | output common mode (0.8 V) and OTA input common mode (0.5 V); vcm also feeds the CMFB preset's replica (0.4 to 1.0 uA) and, while run is low, the output clamps through the preset switches, so its load then exceeds 1 uA |
 | vdd, vss | supply | 1.8 V |
 
 ## 2. Results
