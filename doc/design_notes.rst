@@ -424,9 +424,9 @@ While run is low the clamp gate is joined to clampref through the 0.42/1 um swit
 at vcm passes 2.5 times the sink current, and any start-up excess above that goes to vss. The sink's gate is on
 vcm and not on a bias line, so clampref is in place while en is low and before the bias comes up. The replica runs
 at every state of run, but while run is low the preset switches also join each output to vcm and the clamps sink
-the outputs' current to vss, so vcm's load falls when run rises and the clamps stop drawing through the preset
-switches. At run falling the clamp gate's charge lands on
-clampref, whose replica then turns off, and leaves through the sink to vss.
+the outputs' current to vss, so vcm's load falls when run rises, because the clamps stop drawing through the
+preset switches. At run falling the clamp gate's charge lands on clampref, whose replica then turns off, and
+leaves through the sink to vss.
 
 On the extracted core vcm moved by at most 14.9, 7.9, 8.5 and 23.7 mV (tt, ss_cold, ss_hot, ff_hot) over the
 three transitions of the start-up bench, and both starts settled within 5 cycles (4, 5, 5 and 4). The output
